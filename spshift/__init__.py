@@ -1,0 +1,3 @@
+"""Level shifters and isolation cells for IHP SG13G2."""
+
+__version__ = "0.0.1"
