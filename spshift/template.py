@@ -51,6 +51,9 @@ PSD_EDGE_WIDTH = 0.38
 VDDH_NWELL_EDGE_MARGIN = 2.18
 NWELL_SPACE_DIFF_NET = 1.8
 
+# VDDH NWell and its ThickGateOx stay this far inside the substrate tie rows
+VDDH_NWELL_Y_LIMITS = (0.42, 7.14)
+
 # VDDH NWell tie, inside ThickGateOx
 VDDH_TIE_HEIGHT = 0.30
 VDDH_TIE_NWELL_ENCLOSURE = 0.62

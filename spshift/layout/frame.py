@@ -76,9 +76,8 @@ def add_pin(layout, cell, metal, name, box, label_at):
 def contact_columns(x0, x1):
     """Contact centres on the kit's tie grid that fit on Activ from x0 to x1."""
     half = tp.CONT_SIZE / 2 + CONT_ENCLOSURE
-    first = int((x0 + half - tp.CONT_OFFSET_X) // tp.CONT_PITCH_X)
     columns = []
-    for k in range(max(first, 0), int((x1 - tp.CONT_OFFSET_X) // tp.CONT_PITCH_X) + 2):
+    for k in range(int(x1 / tp.CONT_PITCH_X) + 2):
         x = snap(tp.CONT_OFFSET_X + k * tp.CONT_PITCH_X)
         if x - half >= x0 - 1e-9 and x + half <= x1 + 1e-9:
             columns.append(x)
@@ -94,8 +93,8 @@ def add_contacts(layout, cell, columns, y):
 def edge_boxes(width, inner, outer, y0, y1, space):
     """Boxes from -outer to inner at the left edge and mirrored at the right, joined when the gap is below space."""
     if width - 2 * inner < space:
-        return [(-outer, y0, width + outer, y1)]
-    return [(-outer, y0, inner, y1), (width - inner, y0, width + outer, y1)]
+        return [(-outer, y0, snap(width + outer), y1)]
+    return [(-outer, y0, inner, y1), (snap(width - inner), y0, snap(width + outer), y1)]
 
 
 def draw_rails(layout, cell, width):
@@ -144,15 +143,34 @@ def draw_psd(layout, cell, width):
 
 
 def vddh_well_limits(width):
-    return (tp.VDDH_NWELL_EDGE_MARGIN, snap(width - tp.VDDH_NWELL_EDGE_MARGIN))
+    low, high = tp.VDDH_NWELL_EDGE_MARGIN, snap(width - tp.VDDH_NWELL_EDGE_MARGIN)
+    return (low, high) if high > low else None
 
 
-def draw_vddh_well(layout, cell, width, well, tie):
+def well_clearance(layout, well, edge_nwell):
+    """Least distance in um from the VDDH NWell box to the frame's VDD NWell."""
+    vdd = db.Region([to_box(layout, *b) for b in edge_nwell])
+    box = to_box(layout, well[0], well[2], well[1], well[3])
+    reach = int(round(tp.NWELL_SPACE_DIFF_NET / layout.dbu)) + 1
+    pairs = db.Region(box).separation_check(vdd, reach)
+    distances = [p.distance() * layout.dbu for p in pairs.each()]
+    if db.Region(box).interacting(vdd).count():
+        return 0.0
+    return min(distances) if distances else tp.NWELL_SPACE_DIFF_NET
+
+
+def draw_vddh_well(layout, cell, width, well, edge_nwell, tie):
     x0, x1, y0, y1 = well
-    low, high = vddh_well_limits(width)
-    if x0 < low - 1e-9 or x1 > high + 1e-9:
-        raise ValueError(f"VDDH NWell x {x0}..{x1} leaves the allowed span {low}..{high}")
-    add_region(layout, cell, ly.NWELL, [well[:1] + (y0, x1, y1)])
+    limits = vddh_well_limits(width)
+    if limits is None or x0 < limits[0] - 1e-9 or x1 > limits[1] + 1e-9:
+        raise ValueError(f"VDDH NWell x {x0}..{x1} leaves the allowed span {limits} of a {width} um cell")
+    low, high = tp.VDDH_NWELL_Y_LIMITS
+    if y0 < low - 1e-9 or y1 > high + 1e-9:
+        raise ValueError(f"VDDH NWell y {y0}..{y1} leaves the allowed span {low}..{high}")
+    clearance = well_clearance(layout, well, edge_nwell)
+    if clearance < tp.NWELL_SPACE_DIFF_NET - 1e-9:
+        raise ValueError(f"VDDH NWell lies {clearance:.3f} um from the VDD NWell, under {tp.NWELL_SPACE_DIFF_NET} um")
+    add_region(layout, cell, ly.NWELL, [(x0, y0, x1, y1)])
     add_region(layout, cell, ly.THICKGATEOX, [(x0, y0, x1, y1)])
     if not tie:
         return
@@ -202,7 +220,7 @@ def draw_frame(layout, cell, width_um, vddh_well=None, vddh_tie=True):
     draw_vdd_ties(layout, cell, width)
     draw_psd(layout, cell, width)
     if vddh_well is not None:
-        draw_vddh_well(layout, cell, width, tuple(vddh_well), vddh_tie)
+        draw_vddh_well(layout, cell, width, tuple(vddh_well), edge_nwell, vddh_tie)
 
     half = tp.VDDH_BAR_WIDTH / 2
     return Frame(

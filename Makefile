@@ -1,0 +1,71 @@
+# spshift build
+
+CELLS := sp_tap_dh sp_lsup_cm_x1
+PYTHON ?= python3
+KLAYOUT ?= klayout
+CONFIG := signoff/spshift.toml
+
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export PDK := ihp-sg13g2
+
+GDS := $(CELLS:%=build/gds/%.gds)
+LEF := $(CELLS:%=build/lef/%.lef) build/lef/spshift_site.lef
+NETLISTS := $(CELLS:%=build/netlists/%.spice)
+
+.PHONY: all gds lef netlists extract views template-check test check signoff prelayout clean
+
+all: netlists gds lef extract
+
+# Schematic netlists, written by xschem
+netlists: $(NETLISTS)
+
+build/netlists/%.spice: xschem/%.sch scripts/netlist.sh xschem/xschemrc
+	@mkdir -p $(@D)
+	bash scripts/netlist.sh $* $@
+
+# Layout
+gds: $(GDS)
+
+build/gds/%.gds: spshift/layout/%.py spshift/layout/*.py spshift/template.py netlists/%.spice
+	@mkdir -p $(@D)
+	$(KLAYOUT) -zz -r $< -rd out=$@
+
+# LEF abstracts
+lef: $(LEF)
+
+build/lef/%.lef: build/gds/%.gds spshift/views/lef.py spshift/template.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m spshift.views.lef $< $* -o $@
+
+build/lef/spshift_site.lef: spshift/views/lef.py spshift/template.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m spshift.views.lef --site -o $@
+
+# Extraction by signoff
+extract: gds
+	signoff extract $(CONFIG) $(CELLS)
+
+# Copy rebuilt views over the committed ones
+views: lef netlists
+	cp build/lef/*.lef lef/
+	cp build/netlists/*.spice netlists/
+
+# Pre-layout bench of the current-mode shifter
+prelayout:
+	$(PYTHON) -m spshift.prelayout
+
+template-check: gds
+	@for cell in $(CELLS); do \
+	  $(PYTHON) -m spshift.checks.template_check --gds build/gds/$$cell.gds --lef lef/$$cell.lef $$cell || exit 1; \
+	done
+
+test:
+	$(PYTHON) -m pytest -q
+
+signoff: all
+	signoff run $(CONFIG)
+
+check: test template-check signoff
+
+clean:
+	rm -rf build
