@@ -1,0 +1,135 @@
+Design review
+=============
+
+The plan was reviewed before any design work. Each finding below has a failing case, a severity, the fix taken into the design, and the test or run that covers it. Where that test or run is not written yet, the row says so and the item is listed in ``signoff/pending``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Headroom limits of 1.32 V (thin oxide) and 3.6 V (thick oxide) were not the ratings of the SG13G2 Process Specification, and a 3.6 V corner passed thick-oxide gates 0.3 V over their rating. The kit's ``sg13g2_LevelUp`` uses L = 0.45 um, which the rating does not cover.
+     - serious
+     - The ratings are quoted with their conditions (1.65 V thin oxide, 3.3 V thick oxide for L of at least 0.6 um NMOS and 0.5 um PMOS). Every thick-oxide device is drawn at a rated length, and VDDH is rated 3.0 V to 3.3 V.
+     - ``tests/test_rated_lengths.py`` holds every committed netlist to the rated lengths. The headroom table and its unit tests are not written yet (pending).
+   * - R2
+     - Transient peaks judged against limits equal to the rail fail every clean cell (3.83 V on inner nodes of thick-oxide inverters, 1.44 V on a thin-oxide pair).
+     - serious
+     - Settled values are held to the ratings, and transient peaks to the breakdown minima (2.0 V thin oxide, 5.3 V thick oxide).
+     - The headroom table and its unit tests are not written yet (pending).
+   * - R3
+     - With VC = 1.8 V the off-side thin-oxide drain floats to 1.45 V to 1.50 V at ss and 125 C, while the on-side pair is in triode at ff and -40 C.
+     - serious
+     - A bleed of about 2 uA on each pair drain keeps the off cascode on, and VC comes from a replica of the tail node.
+     - The pre-layout bench (``make prelayout``) reports the on-side saturation margin and the off-side drain at every point. The headroom rows after extraction are not written yet (pending).
+   * - R4
+     - On a falling input edge both pair gates are low for a moment and the tail current falls to 1% to 22% of I0.
+     - serious
+     - The pair is driven from matched internal gates whose edges overlap high.
+     - The pre-layout bench reports the least tail current while switching at both slew ends. The headroom row after extraction is not written yet (pending).
+   * - R5
+     - With VDD off and VDDH on, both load nodes sit at VDDH and the symmetric restoring stage leaves X undefined.
+     - serious
+     - The restoring node has a weak hold powered from VDDH alone, so equal inputs and no tail current give X = 0.
+     - The pre-layout bench runs the sequencing cases. The sequencing bench after extraction is not written yet (pending).
+   * - R6
+     - OpenROAD's PDN generator never connects to a standard cell's pins, so every VDDH bar stays open in the routed block, and the bar moves between y = 5.67 um and y = 1.89 um in alternate rows.
+     - serious
+     - The block's PDN script draws Metal3 VDDH stripes exactly on the bars at both positions.
+     - The routed block is not built yet (pending).
+   * - R7
+     - The square law gives half or less of the simulated switching width of the MOS pair, so a hand check could not catch a factor of two.
+     - serious
+     - The MOS width is compared with the pair equation solved numerically from one device's simulated ID(VGS).
+     - The switching-width study is not written yet (pending).
+   * - R8
+     - A plain thick-oxide inverter on the load node never rises, and a PMOS-input latch needs 20 um PMOS that load the node to 42 fF.
+     - serious
+     - The restoring stage has PMOS inputs with an NMOS mirror load, and the load node is held to 20 fF.
+     - The pre-layout bench runs every point with full output swing. The clock bench at 500 MHz and the static-current row are not written yet (pending).
+   * - R9
+     - The first-cut swing was 0.95 V to 0.98 V at ss and 125 C, and the restoring PMOS threshold is highest at ss and -40 C, which the plan never ran.
+     - serious
+     - The swing is sized at ss, with a floor of 1.05 V at ss and -40 C, and the swing and mismatch rows also run at -40 C.
+     - The pre-layout bench reports the swing at ss at 125 C and -40 C. The swing bench after extraction is not written yet (pending).
+   * - M1
+     - The fast corner was never judged in CI.
+     - minor
+     - The headroom bench sweeps its own five points.
+     - The headroom table is not written yet (pending).
+   * - M2
+     - The swing rows could not catch an enlarged load because X is restored to full swing.
+     - minor
+     - The load nodes are labelled in the layout's top cell and probed there.
+     - The swing bench is not written yet (pending).
+   * - M3
+     - The data and enable pins of ``sp_iso_and_x1`` cannot be told apart by function or leakage.
+     - minor
+     - The data devices are at least twice as wide as the enable devices.
+     - ``sp_iso_and_x1`` is not built yet (pending).
+   * - M4
+     - The down-shifter's logic check drives A only to VDD.
+     - minor
+     - ``levels`` gives A's drive, 0 to VDDH, and the balance is checked at ss and -40 C.
+     - ``sp_lsdn_x1`` is not built yet (pending).
+   * - M5
+     - The ``sg13g2_LevelUp`` column was pre-layout while the spshift columns are extracted.
+     - minor
+     - It is extracted where ``signoff extract`` serves an IO-library cell, and labelled plain otherwise.
+     - The side-by-side table is not generated yet (pending).
+   * - M6
+     - The Metal3 bar had no fixed track, because 7.56 um is not a multiple of either Metal3 pitch.
+     - minor
+     - The bar is described by its y, and the block sets its own tracks.
+     - The template check (``make template-check``) holds every cell's bar to its y.
+   * - M7
+     - A VDD NWell strip drawn only as the kit's overhang leaves a 0.48 um well between two abutting spshift cells, under NW.a.
+     - minor
+     - The edge well reaches 0.38 um into the cell, and the VDDH NWell keeps 2.18 um from the edge.
+     - The template check and signoff's ``abutment`` check.
+   * - M8
+     - signoff's spec benches had no line in the CI budget.
+     - minor
+     - The benches have 10 minutes of their own.
+     - The CI time of each landing is recorded in its closing note.
+
+Cases from the second review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With VDD off and VDDH ramping, nothing drives the restoring node, so X can rise with VDDH or stay mid-level, and losing VDD while X = 1 can leave X high.
+     - serious
+     - A weak pull-up powered from VDDH alone holds the restoring node in its X = 0 state.
+     - The pre-layout bench runs a VDDH ramp with VDD off and a loss of VDD from X = 1. The sequencing bench after extraction is not written yet (pending).
+   * - S2
+     - Every run moves both supplies together, but the worst cases of a shifter are opposite extremes (ff with VDDH 3.0 V, ss at -40 C with VDDH 3.3 V).
+     - serious
+     - signoff has a third corner, ss at -40 C with 1.08 V and 3.3 V, for the logic and delay rows, and the pre-layout bench runs ff with 1.32 V and 3.0 V.
+     - The ``ss_cold_hv`` corner of ``signoff/spshift.limits.toml`` and the pre-layout bench. The headroom points are not written yet (pending).
+   * - S3
+     - With VDDH on and VDD off the bleeds stop, VC can rise toward VDDH, and the thin-oxide pair drains drift above 1.65 V.
+     - serious
+     - VC is fed by a current derived from the VDD bias, so it falls to 0 without VDD and the cascodes turn off.
+     - The pre-layout bench reports the largest thin-oxide voltage with VDD off. The headroom ratings throughout the sequencing runs are not applied yet (pending).
+   * - S4
+     - The block flow can buffer the 3.3 V ports with 1.2 V kit cells and still pass DRC, LVS and timing.
+     - serious
+     - Port buffering is to be disabled, every 3.3 V net kept untouched, and the block to fail where a kit cell pin sits on one.
+     - The block is not built yet (pending).
