@@ -33,9 +33,9 @@ VSS_TIE_Y = ((-0.15, 0.15), (7.41, 7.71))
 
 # VDD NWell tie under the VDD rail, at the edges only
 VDD_TIE_Y = (3.63, 3.93)
-VDD_TIE_EDGE_WIDTH = 0.39
+VDD_TIE_EDGE_WIDTH = 0.42
 VDD_TIE_NWELL_Y = (3.39, 4.17)
-VDD_TIE_NWELL_EDGE_WIDTH = 0.63
+VDD_TIE_NWELL_EDGE_WIDTH = 0.66
 
 # Contacts of the tie rows
 CONT_SIZE = 0.16
@@ -51,7 +51,7 @@ PSD_EDGE_WIDTH = 0.38
 VDDH_NWELL_EDGE_MARGIN = 2.18
 NWELL_SPACE_DIFF_NET = 1.8
 
-# VDDH NWell and its ThickGateOx stay this far inside the substrate tie rows
+# y limits of the VDDH NWell and its ThickGateOx, clear of the substrate ties
 VDDH_NWELL_Y_LIMITS = (0.42, 7.14)
 
 # VDDH NWell tie, inside ThickGateOx

@@ -1,5 +1,6 @@
 """Double-height frame drawer"""
 
+import math
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -15,6 +16,8 @@ CONT_ENCLOSURE = 0.07       # Cnt.c
 VIA_SIZE = 0.19             # V1.a, V2.a
 VIA_ENDCAP = 0.05           # V1.c1, V2.c1
 METAL2_AREA = 0.144         # M2.d
+PSD_AREA = 0.25             # pSD.k
+GRID = 0.005              # manufacturing grid
 
 TEXT_SIZE = 0.2
 
@@ -135,8 +138,13 @@ def draw_vdd_ties(layout, cell, width):
 
 def draw_psd(layout, cell, width):
     (low0, low1), pmos_r0, pmos_mx, (top0, top1) = tp.PSD_EDGE_Y
-    boxes = [(-tp.PSD_OVERHANG, low0, width + tp.PSD_OVERHANG, low1),
-             (-tp.PSD_OVERHANG, top0, width + tp.PSD_OVERHANG, top1)]
+
+    # widen the tie rows of a one-site cell, which alone would fall under pSD.k
+    overhang = tp.PSD_OVERHANG
+    if (width + 2 * overhang) * (low1 - low0) < PSD_AREA:
+        overhang = math.ceil((PSD_AREA / (low1 - low0) - width) / 2 / GRID) * GRID
+    boxes = [(-overhang, low0, snap(width + overhang), low1),
+             (-overhang, top0, snap(width + overhang), top1)]
     for y0, y1 in (pmos_r0, pmos_mx):
         boxes += edge_boxes(width, tp.PSD_EDGE_WIDTH, tp.PSD_OVERHANG, y0, y1, PSD_SPACE)
     add_region(layout, cell, ly.PSD, boxes)
@@ -197,7 +205,7 @@ def draw_vddh_well(layout, cell, width, well, edge_nwell, tie):
     reach = via + VIA_ENDCAP
     metal2 = (columns[0] - reach, y - reach, columns[-1] + reach, y + reach)
     if (metal2[2] - metal2[0]) * (metal2[3] - metal2[1]) < METAL2_AREA:
-        tall = METAL2_AREA / (metal2[2] - metal2[0]) / 2 + 0.005
+        tall = math.ceil(METAL2_AREA / (metal2[2] - metal2[0]) / 2 / GRID) * GRID
         metal2 = (metal2[0], snap(y - tall), metal2[2], snap(y + tall))
     add_region(layout, cell, ly.METAL2, [metal2])
 
@@ -240,3 +248,11 @@ def new_layout():
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
     return layout
+
+
+def write_gds(layout, path):
+    """Write GDS without timestamps, so a rebuild gives the same bytes."""
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.gds2_write_timestamps = False
+    layout.write(path, options)

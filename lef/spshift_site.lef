@@ -1,0 +1,12 @@
+# spshift double-height site, written by spshift.views.lef
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+SITE DoubleSite
+  CLASS CORE ;
+  SYMMETRY Y ;
+  SIZE 0.48 BY 7.56 ;
+END DoubleSite
+
+END LIBRARY
