@@ -51,8 +51,9 @@ PSD_EDGE_WIDTH = 0.38
 VDDH_NWELL_EDGE_MARGIN = 2.18
 NWELL_SPACE_DIFF_NET = 1.8
 
-# y limits of the VDDH NWell and its ThickGateOx, clear of the substrate ties
-VDDH_NWELL_Y_LIMITS = (0.42, 7.14)
+# y limits of the VDDH NWell and its ThickGateOx: TGO.b against the substrate ties, and
+# TGO.e (0.86 um) against the ThickGateOx of a mirrored spshift row above or below
+VDDH_NWELL_Y_LIMITS = (0.43, 7.13)
 
 # VDDH NWell tie, inside ThickGateOx
 VDDH_TIE_HEIGHT = 0.30

@@ -95,6 +95,26 @@ def test_label_off_pin_fails(tmp_path):
         lef.cell_lef(str(gds), draw.NAME)
 
 
+def test_inner_net_label_off_pin_is_skipped(tmp_path):
+    layout, top = draw.cell()
+    top.shapes(layout.layer(*ly.METAL1_TEXT)).insert(draw.db.DText("load1", draw.db.DTrans(1.0, 2.0)))
+    gds = draw.write(layout, tmp_path / "case.gds")
+    netlist = tmp_path / "case.spice"
+    netlist.write_text(f".subckt {draw.NAME} A VDD VDDH VSS\n*.PININFO A:I VDD:B VDDH:B VSS:B\n.ends\n")
+    text = lef.cell_lef(str(gds), draw.NAME, str(netlist))
+    assert "load1" not in text
+
+
+def test_port_label_off_pin_fails_with_netlist(tmp_path):
+    layout, top = draw.cell()
+    top.shapes(layout.layer(*ly.METAL1_TEXT)).insert(draw.db.DText("A", draw.db.DTrans(1.0, 2.0)))
+    gds = draw.write(layout, tmp_path / "case.gds")
+    netlist = tmp_path / "case.spice"
+    netlist.write_text(f".subckt {draw.NAME} A VDD VDDH VSS\n*.PININFO A:I VDD:B VDDH:B VSS:B\n.ends\n")
+    with pytest.raises(lef.LefError, match="lies on no pin shape"):
+        lef.cell_lef(str(gds), draw.NAME, str(netlist))
+
+
 def test_missing_boundary_fails(tmp_path):
     layout, top = draw.cell()
     draw.clear(layout, top, ly.PR_BOUNDARY)

@@ -147,6 +147,20 @@ def test_vddh_on_metal1_fails(tmp_path):
         assert item in bad
 
 
+def test_device_metal1_on_a_rail_passes(tmp_path):
+    layout, top = draw.cell(W, None)
+    draw.add(layout, top, ly.METAL1, (2.0, 0.2, 2.3, 1.4), (4.0, 6.9, 4.3, 7.4))
+    items = check(tmp_path, layout)
+    assert items["gds.vddh_not_metal1.rails"].ok
+
+
+def test_metal1_bar_joined_to_a_rail_fails(tmp_path):
+    layout, top = draw.cell(W, None)
+    draw.add(layout, top, ly.METAL1, (0.0, 5.45, W, 5.89), (2.0, 4.0, 2.3, 5.45))
+    items = check(tmp_path, layout)
+    assert not items["gds.vddh_not_metal1.rails"].ok
+
+
 def test_missing_gds_fails(tmp_path):
     items = template_check.run(str(tmp_path / "none.gds"), str(CASES / "sp_case.lef"), draw.NAME)
     assert [item.name for item in items if not item.ok] == ["gds.read"]

@@ -219,9 +219,11 @@ def vddh_metal1_items(gds, width):
     items += edge_items("gds.vddh_not_metal1.edges", metal1, width, rails, dbu, "Metal1")
 
     # no other Metal1 across the full width
+    # Device wiring that touches a rail merges with it, so the rails are cut away first.
     inner = db.Region(db.Box(PROBE, -10 ** 7, width - PROBE, 10 ** 7))
-    full = [p.bbox() for p in (metal1 & inner).merged().each() if p.bbox().width() >= width - 2 * PROBE]
-    extra = [b for b in full if not any(r0 <= (b.bottom + b.top) // 2 <= r1 for r0, r1 in rails)]
+    rail_region = db.Region([db.Box(0, r0, width, r1) for r0, r1 in rails])
+    extra = [p.bbox() for p in ((metal1 & inner) - rail_region).merged().each()
+             if p.bbox().width() >= width - 2 * PROBE]
     items.append(Item("gds.vddh_not_metal1.rails", not extra,
                       "no Metal1 across the full width besides VSS and VDD" if not extra
                       else "Metal1 across the full width at y " + fmt_spans([(b.bottom, b.top) for b in extra], dbu)))

@@ -117,8 +117,11 @@ def pin_directions(netlist_path, cell_name):
     return directions
 
 
-def collect_pins(layout, cell):
-    """Pins as {name: {metal: region}} from pin shapes named by a label inside them."""
+def collect_pins(layout, cell, ports=None):
+    """Pins as {name: {metal: region}} from pin shapes named by a label inside them.
+
+    With ports given, a label of an inner net (a probe point such as load1) may lie off the pin shapes.
+    """
     pins = {}
     covered = {}
     for metal in ROUTING:
@@ -134,6 +137,8 @@ def collect_pins(layout, cell):
                 raise LefError(f"{metal} pin shape at {polygon.bbox()} carries labels {', '.join(names)}")
             pins.setdefault(names[0], {}).setdefault(metal, db.Region()).insert(polygon)
         for name, point in labels:
+            if ports is not None and name not in ports:
+                continue
             if not any(polygon.inside(point) or _on_edge(polygon, point) for polygon in pin_region.each()):
                 raise LefError(f"{metal} label {name} at {point} lies on no pin shape")
     return pins, covered
@@ -157,10 +162,10 @@ def cell_lef(gds_path, cell_name, netlist_path=None, lef_class=None):
         raise LefError(f"{cell_name} prBoundary does not start at the origin")
     width, height = boundary.width() * dbu, boundary.height() * dbu
 
-    pins, covered = collect_pins(layout, cell)
+    directions = pin_directions(netlist_path, cell_name)
+    pins, covered = collect_pins(layout, cell, set(directions) or None)
     if not pins:
         raise LefError(f"{cell_name} has no labelled pin shapes")
-    directions = pin_directions(netlist_path, cell_name)
 
     lines = HEADER + [
         "",

@@ -55,7 +55,7 @@ A VDDH NWell lies under ThickGateOx, which must cover all of it. Its limits are 
 |---|---|---|
 | distance from either cell side | at least 2.18 um | the 0.38 um edge well plus NW.b1 (1.8 um) |
 | distance from any VDD NWell, the tie pads included | at least 1.8 um | NW.b1 |
-| y extent, ThickGateOx included | 0.42 to 7.14 um | TGO.b (0.27 um from the substrate tie Activ) and NW.f |
+| y extent, ThickGateOx included | 0.43 to 7.13 um | TGO.b (0.27 um from the substrate tie Activ), NW.f, and TGO.e (0.86 um) to the ThickGateOx of a mirrored row |
 | NWell around its own tie | 0.62 um | NW.e1 |
 
 The tie pads narrow the space near the VDD rail. Their NWell reaches 0.66 um into the cell between y = 3.39 and 4.17 um, so a VDDH NWell level with them must start at least 2.46 um from the sides. Above or below them the 1.8 um is measured to the pad's corner. ThickGateOx follows the usual TGO.a to TGO.f rules (0.27 um over Activ, 0.34 um over gates, 0.86 um width and space), and the area between a side and the VDDH well is PWell for NMOS devices and rppd loads. Every cell ties its own VDDH well inside ThickGateOx. The frame can draw that tie under the bar with a Via1 and Via2 stack up to it.
