@@ -13,6 +13,6 @@ let worst = ivdd
 if ivddh > worst
   let worst = ivddh
 end
-echo "tap.supply_na = $&worst"
+echo "supply_na = $&worst"
 .endc
 .end
