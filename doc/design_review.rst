@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work. Each finding below has a failing case, a severity, the fix taken into the design, and the test or run that covers it. Where that test or run is not written yet, the row says so and the item is listed in ``signoff/pending``.
+This table keeps the findings of the plan's design review, which took place before any design work, and the cases of a second reading of the plan. Each finding has a failing case, a severity, the fix taken into the design, and the test or run that covers it. Where that test or run is not written yet, the row says so and the item is listed in ``signoff/pending``.
 
 Findings of the first review
 ----------------------------

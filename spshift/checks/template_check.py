@@ -9,6 +9,7 @@ import klayout.db as db
 
 from spshift import template as tp
 from spshift.layout import layers as ly
+from spshift.views import lef
 
 # probe column just inside each cell edge, in database units
 PROBE = 1
@@ -84,18 +85,7 @@ class Gds:
         return db.Region(self.cell.begin_shapes_rec(index)).merged()
 
     def texts(self, pair):
-        index = self.layout.find_layer(*pair)
-        if index is None:
-            return []
-        found = []
-        iterator = self.cell.begin_shapes_rec(index)
-        while not iterator.at_end():
-            shape = iterator.shape()
-            if shape.is_text():
-                point = iterator.trans() * db.Point(shape.text.x, shape.text.y)
-                found.append((shape.text.string, point))
-            iterator.next()
-        return found
+        return lef.texts(self.layout, self.cell, *pair)
 
     def um_box(self, x0, y0, x1, y1):
         return db.Box(*(dbu_of(v, self.dbu) for v in (x0, y0, x1, y1)))
