@@ -28,6 +28,9 @@ THIN_OXIDE_CEILING = 1.65
 VDDH_CURRENT_CEILING = 200e-6
 OUTPUT_FRACTION = 0.10
 LOAD_TAU_CEILING = 0.28e-9
+DELAY_CEILING = 500e-12
+DUTY_DISTORTION_CEILING = 0.01
+VDDH_STEP = 0.1
 
 THIN_OXIDE_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 PORTS = ("A", "X", "VDD", "VDDH", "VSS")
@@ -70,6 +73,10 @@ DELAY_KEYS = tuple(
     for item in ("tplh", "tphl", "high1", "low1", "high2", "low2")
 ) + ("fast_tail_min", "fast_tail_settled", "slow_tail_min", "slow_tail_settled", "load_rise")
 
+CLOCK_KEYS = ("fast_high", "fast_low", "slow_high", "slow_low")
+STEP_KEYS = tuple(f"step{step}_{item}" for step in (1, 2, 3) for item in ("vddh", "tplh", "tphl"))
+SEQUENCE_RUNS = ("vddh_ramp", "vdd_ramp_1u", "vdd_ramp_100u", "vdd_loss", "vdd_off")
+
 # run name, deck, extra parameters, expected results
 RUNS = (
     ("op", "op.sp", {}, tuple(f"a{state}_{key}" for state in (0, 1) for key in OP_STATE_KEYS)),
@@ -79,6 +86,8 @@ RUNS = (
     ("vdd_ramp_100u", "vdd_ramp.sp", {"ramp": "100u"}, ("x_max", "vddh_final")),
     ("vdd_loss", "vdd_loss.sp", {}, ("x_before", "x_after", "vddh_final")),
     ("vdd_off", "vdd_off.sp", {}, ("vc", "x")),
+    ("clock", "clock.sp", {}, CLOCK_KEYS),
+    ("vddh_step", "vddh_step.sp", {}, STEP_KEYS),
 )
 
 
@@ -223,6 +232,11 @@ def evaluate_delay(point, delay):
         figures[f"{run}_tphl"] = delay[f"{run}_tphl"]
         figures[f"{run}_mismatch"] = delay[f"{run}_tplh"] - delay[f"{run}_tphl"]
 
+    # worst delay of every load and ramp
+    delays = {f"{run}_{edge}": delay[f"{run}_{edge}"] for run in DELAY_RUNS for edge in ("tplh", "tphl")}
+    figures["delay_worst_at"], figures["delay_worst"] = greatest(delays)
+    checks.append(check("delay", figures["delay_worst"], DELAY_CEILING, "max"))
+
     # output levels after every edge
     highs = {f"{run}_{edge}": delay[f"{run}_{edge}"] for run in DELAY_RUNS for edge in ("high1", "high2")}
     lows = {f"{run}_{edge}": delay[f"{run}_{edge}"] for run in DELAY_RUNS for edge in ("low1", "low2")}
@@ -245,6 +259,41 @@ def evaluate_delay(point, delay):
     figures["tail_share"] = least(shares)[1]
     checks.append(check("tail_share", figures["tail_share"], TAIL_SHARE_FLOOR, "min"))
     return figures, checks
+
+
+def duty_distortion(high, low):
+    """Return (high - low) / period of one clock cycle."""
+    if high <= 0 or low <= 0:
+        raise BenchError(f"clock cycle without a high or low time ({high:g} s, {low:g} s)")
+    return (high - low) / (high + low)
+
+
+def evaluate_clock(point, clock):
+    figures = {}
+    checks = []
+
+    # duty-cycle distortion, judged at 500 MHz only
+    figures["dcd_500"] = duty_distortion(clock["fast_high"], clock["fast_low"])
+    figures["dcd_100"] = duty_distortion(clock["slow_high"], clock["slow_low"])
+    checks.append(check("dcd_500", abs(figures["dcd_500"]), DUTY_DISTORTION_CEILING, "max"))
+    return figures, checks
+
+
+def evaluate_step(point, step):
+    """Peak-to-peak delay change over VDDH - 0.1 V, VDDH and VDDH + 0.1 V, reported only."""
+    figures = {}
+
+    # the three supplies must be the ones asked for
+    for index, offset in ((1, -VDDH_STEP), (2, 0.0), (3, VDDH_STEP)):
+        supply = step[f"step{index}_vddh"]
+        if abs(supply - (point.vddh + offset)) > 1e-3:
+            raise BenchError(f"step {index} ran at VDDH = {supply:g} V, not {point.vddh + offset:g} V")
+
+    # spread of each edge over the three supplies
+    for edge in ("tplh", "tphl"):
+        values = {f"step{index}": step[f"step{index}_{edge}"] for index in (1, 2, 3)}
+        figures[f"step_{edge}"] = greatest(values)[1] - least(values)[1]
+    return figures, []
 
 
 def evaluate_sequence(point, results, devices, off_voltages):
@@ -318,48 +367,74 @@ def simulate(folder):
     return log.read_text(errors="replace")
 
 
-def run_point(point, build, workers):
+def run_all(points, build, workers):
+    """Run every deck of every point in one pool, then judge each point."""
+    netlist_text = NETLIST.read_text()
+    reports = {}
     jobs = {}
+    order = sorted(RUNS, key=lambda run: run[0] not in ("delay", "clock", "vddh_step"))
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        for run, deck, extra, expected in RUNS:
-            folder = prepare(point, run, deck, extra, build)
-            jobs[run] = (pool.submit(simulate, folder), expected)
-        logs = {run: (future.result(), expected) for run, (future, expected) in jobs.items()}
-    return logs
+        for run, deck, extra, expected in order:
+            print(f"prelayout: queueing {run} at {len(points)} points", flush=True)
+            for point in points:
+                try:
+                    folder = prepare(point, run, deck, extra, build)
+                except BenchError as error:
+                    jobs[point.name, run] = (None, expected, error)
+                    continue
+                jobs[point.name, run] = (pool.submit(simulate, folder), expected, None)
+        for point in points:
+            logs = {}
+            failed = []
+            for run, _, _, _ in RUNS:
+                future, expected, error = jobs[point.name, run]
+                try:
+                    if error:
+                        raise error
+                    logs[run] = (future.result(), expected)
+                except BenchError as problem:
+                    failed.append(f"{run}: {problem}")
+                    logs[run] = ("", expected)
+            report = judge_point(point, logs, netlist_text)
+            report["errors"] = failed + report["errors"]
+            report["pass"] = report["pass"] and not failed
+            reports[point.name] = report
+            print(f"prelayout: {point.name} {'pass' if report['pass'] else 'FAIL'}", flush=True)
+    return reports
 
 
 def judge_point(point, logs, netlist_text):
-    results = {run: parse_results(text, expected) for run, (text, expected) in logs.items()}
-    off_voltages = parse_node_voltages(logs["vdd_off"][0])
-    devices = thin_oxide_devices(netlist_text)
+    """Figures and checks of one point; a group whose logs cannot be judged is an error."""
     figures = {}
     checks = []
-    for part in (evaluate_op(point, results["op"]),
-                 evaluate_delay(point, results["delay"]),
-                 evaluate_sequence(point, results, devices, off_voltages)):
+    errors = []
+
+    def results(run):
+        text, expected = logs[run]
+        return parse_results(text, expected)
+
+    def sequence():
+        found = {run: results(run) for run in SEQUENCE_RUNS}
+        off_voltages = parse_node_voltages(logs["vdd_off"][0])
+        return evaluate_sequence(point, found, thin_oxide_devices(netlist_text), off_voltages)
+
+    groups = (
+        ("op", lambda: evaluate_op(point, results("op"))),
+        ("delay", lambda: evaluate_delay(point, results("delay"))),
+        ("sequence", sequence),
+        ("clock", lambda: evaluate_clock(point, results("clock"))),
+        ("vddh_step", lambda: evaluate_step(point, results("vddh_step"))),
+    )
+    for name, evaluate in groups:
+        try:
+            part = evaluate()
+        except BenchError as error:
+            errors.append(f"{name}: {error}")
+            continue
         figures.update(part[0])
         checks.extend(part[1])
-    return {"point": point.__dict__, "figures": figures, "checks": checks,
-            "pass": all(item["pass"] for item in checks)}
-
-
-def run_all(points, build, workers):
-    netlist_text = NETLIST.read_text()
-    reports = {}
-
-    def one(point):
-        print(f"prelayout: running {point.name}", flush=True)
-        try:
-            report = judge_point(point, run_point(point, build, 1), netlist_text)
-        except BenchError as error:
-            report = {"point": point.__dict__, "error": str(error), "pass": False}
-        print(f"prelayout: {point.name} {'pass' if report['pass'] else 'FAIL'}", flush=True)
-        return report
-
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        for point, report in zip(points, pool.map(one, points)):
-            reports[point.name] = report
-    return reports
+    return {"point": point.__dict__, "figures": figures, "checks": checks, "errors": errors,
+            "pass": not errors and all(item["pass"] for item in checks)}
 
 
 # reporting
@@ -387,6 +462,11 @@ ROWS = (
     ("tpLH - tpHL 20 fF, 20 ps (ps)", "fast20_mismatch", 1e12, "{:+.0f}"),
     ("tpLH - tpHL 5 fF, 200 ps (ps)", "slow5_mismatch", 1e12, "{:+.0f}"),
     ("tpLH - tpHL 20 fF, 200 ps (ps)", "slow20_mismatch", 1e12, "{:+.0f}"),
+    ("worst delay (ps)", "delay_worst", 1e12, "{:.0f}"),
+    ("duty-cycle distortion, 500 MHz (%)", "dcd_500", 100, "{:+.1f}"),
+    ("duty-cycle distortion, 100 MHz (%)", "dcd_100", 100, "{:+.2f}"),
+    ("tpLH change, VDDH -0.1 to +0.1 V (ps)", "step_tplh", 1e12, "{:.1f}"),
+    ("tpHL change, VDDH -0.1 to +0.1 V (ps)", "step_tphl", 1e12, "{:.1f}"),
     ("X high after rise (V)", "x_high", 1, "{:.3f}"),
     ("X low after fall (V)", "x_low", 1, "{:.3f}"),
     ("least tail current / I0", "tail_share", 1, "{:.3f}"),
@@ -429,9 +509,8 @@ def text_table(lines):
 def failures(reports):
     out = []
     for name, report in reports.items():
-        if "error" in report:
-            out.append(f"{name}: could not run ({report['error']})")
-            continue
+        for error in report.get("errors", []):
+            out.append(f"{name}: could not judge {error}")
         for item in report["checks"]:
             if not item["pass"]:
                 bound = ">=" if item["sense"] == "min" else "<="
@@ -448,8 +527,8 @@ def write_doc(reports, path):
     missed_text = "\n".join(f"- {line}" for line in missed) if missed else "Every check passed at every point."
     thin = ", ".join(
         f"{name}: {report['figures']['vdd_off_thin_oxide_at']}"
-        for name, report in reports.items() if "figures" in report
-    )
+        for name, report in reports.items() if "vdd_off_thin_oxide_at" in report.get("figures", {})
+    ) or "no point"
     text = f"""# sp_lsup_cm_x1 pre-layout results
 
 The pre-layout bench simulates the schematic netlist `netlists/{CELL}.spice` in ngspice at eight points and judges the figures that must hold before layout. This page is generated by `{COMMAND}`, so you should not edit it by hand. You run the same command (or `make prelayout`) after every change to `xschem/{CELL}.sch` and its netlist. Each run has its own folder under `build/prelayout/POINT/RUN/` with its deck, its log and the kit's `.spiceinit`, and the figures are also written to `build/prelayout/report.json`. The command exits with 1 when any check fails or any run cannot be judged.
@@ -470,6 +549,8 @@ The pre-layout bench simulates the schematic netlist `netlists/{CELL}.spice` in 
 | vdd_ramp_1u, vdd_ramp_100u | VDDH on, VDD ramped from 0 V in 1 us or 100 us, A low |
 | vdd_loss | A tied to VDD so that X is high, then VDD falls to 0 V in 100 ns |
 | vdd_off | DC operating point with VDD at 0 V and VDDH on, A low |
+| clock | 50% clocks at 500 MHz and 100 MHz with 20 ps edges, 20 fF load, high and low time of the 8th and 2nd output cycle |
+| vddh_step | the delay run's 20 ps ramp into 20 fF, repeated with VDDH lowered and raised by {VDDH_STEP:g} V |
 
 ## Limits
 
@@ -485,8 +566,10 @@ The pre-layout bench simulates the schematic netlist `netlists/{CELL}.spice` in 
 | X during the VDDH ramp, the VDD ramps and from 1 us after VDD loss | at most {OUTPUT_FRACTION:.0%} of the point's final VDDH |
 | X before VDD loss | at least {1 - OUTPUT_FRACTION:.0%} of VDDH |
 | settled voltage across any thin-oxide terminal pair with VDD off | at most {THIN_OXIDE_CEILING} V |
+| tpLH and tpHL, every load and ramp | at most {DELAY_CEILING * 1e12:.0f} ps |
+| duty-cycle distortion at 500 MHz, either sign | at most {DUTY_DISTORTION_CEILING:.0%} |
 
-Saturation is judged with the vdss operating-point value of the PSP model, not with VGS minus the threshold voltage. Delays run from 50% of the input swing to 50% of the output swing on the second rising and falling input edges. Delays and their mismatch are listed but not judged here, because the datasheet limits apply to the extracted netlist.
+Saturation is judged with the vdss operating-point value of the PSP model, not with VGS minus the threshold voltage. Delays run from 50% of the input swing to 50% of the output swing on the second rising and falling input edges. The delay limit is the datasheet's, applied here to the schematic so that a miss shows before layout, and the extracted netlist must meet it again. The rise/fall mismatch, the 100 MHz distortion and the change of delay with VDDH are listed but not judged here. Duty-cycle distortion is the output high time minus the low time over their sum, so a positive value means a long high phase. When the output does not complete a measured cycle, the clock run has no value to report and the point fails.
 
 ## Results
 

@@ -11,7 +11,8 @@ import pytest
 from spshift import prelayout
 
 CASES = Path(__file__).parent / "cases" / "prelayout"
-OP_KEYS = dict((run, expected) for run, _, _, expected in prelayout.RUNS)["op"]
+EXPECTED = dict((run, expected) for run, _, _, expected in prelayout.RUNS)
+OP_KEYS = EXPECTED["op"]
 TT = prelayout.POINTS[0]
 SS = next(point for point in prelayout.POINTS if point.name == "ss_cold")
 
@@ -27,8 +28,8 @@ def failed(checks, name):
 def delay_results(**changes):
     results = {}
     for run in prelayout.DELAY_RUNS:
-        results[f"{run}_tplh"] = 1.2e-9
-        results[f"{run}_tphl"] = 1.2e-9
+        results[f"{run}_tplh"] = 0.4e-9
+        results[f"{run}_tphl"] = 0.4e-9
         for edge in ("high1", "high2"):
             results[f"{run}_{edge}"] = 3.3
         for edge in ("low1", "low2"):
@@ -216,6 +217,104 @@ def test_load_time_constant_just_over_limit_fails():
     assert not failed(checks, "load_tau")
 
 
+@pytest.mark.parametrize("key", ["fast5_tplh", "slow20_tphl"])
+def test_delay_just_over_ceiling_fails(key):
+    print(f"judge {key} at 500.1 ps")
+    figures, checks = prelayout.evaluate_delay(TT, delay_results(**{key: 500.1e-12}))
+    assert figures["delay_worst"] == pytest.approx(500.1e-12)
+    assert figures["delay_worst_at"] == key
+    assert failed(checks, "delay")
+    _, checks = prelayout.evaluate_delay(TT, delay_results(**{key: 499.9e-12}))
+    assert not failed(checks, "delay")
+
+
+@pytest.mark.parametrize("rise,fall", [(450e-12, 480e-12), (480e-12, 450e-12)])
+def test_worst_delay_is_picked_from_either_edge(rise, fall):
+    figures, _ = prelayout.evaluate_delay(TT, delay_results(fast20_tplh=rise, fast20_tphl=fall))
+    assert figures["delay_worst"] == pytest.approx(480e-12)
+
+
+# judging the clock runs
+
+def clock_results(**changes):
+    results = {"fast_high": 1e-9, "fast_low": 1e-9, "slow_high": 5e-9, "slow_low": 5e-9}
+    results.update(changes)
+    return results
+
+
+def test_recorded_clock_log():
+    print("parse and judge the recorded typical clock run")
+    results = prelayout.parse_results((CASES / "clock_tt.log").read_text(), EXPECTED["clock"])
+    figures, checks = prelayout.evaluate_clock(TT, results)
+    assert figures["dcd_500"] == pytest.approx((0.83675 - 1.16325) / 2.0, abs=1e-4)
+    assert failed(checks, "dcd_500")
+
+
+def test_output_that_never_toggles_fails():
+    print("parse a clock run whose output did not toggle at 500 MHz")
+    with pytest.raises(prelayout.BenchError):
+        prelayout.parse_results((CASES / "clock_no_toggle.log").read_text(), EXPECTED["clock"])
+
+
+@pytest.mark.parametrize("high,low", [(1.0101e-9, 0.9899e-9), (0.9899e-9, 1.0101e-9)])
+def test_distortion_just_over_ceiling_fails_in_either_sign(high, low):
+    figures, checks = prelayout.evaluate_clock(TT, clock_results(fast_high=high, fast_low=low))
+    assert abs(figures["dcd_500"]) == pytest.approx(0.0101)
+    assert failed(checks, "dcd_500")
+
+
+@pytest.mark.parametrize("high,low", [(1.0099e-9, 0.9901e-9), (0.9901e-9, 1.0099e-9)])
+def test_distortion_just_under_ceiling_passes(high, low):
+    _, checks = prelayout.evaluate_clock(TT, clock_results(fast_high=high, fast_low=low))
+    assert not failed(checks, "dcd_500")
+
+
+def test_distortion_at_100_mhz_is_not_judged():
+    figures, checks = prelayout.evaluate_clock(TT, clock_results(slow_high=6e-9, slow_low=4e-9))
+    assert figures["dcd_100"] == pytest.approx(0.2)
+    assert all(item["pass"] for item in checks)
+
+
+@pytest.mark.parametrize("key", ["fast_high", "slow_low"])
+def test_clock_cycle_without_a_phase_fails(key):
+    with pytest.raises(prelayout.BenchError):
+        prelayout.evaluate_clock(TT, clock_results(**{key: 0.0}))
+
+
+# VDDH step
+
+def step_results(**changes):
+    results = {}
+    for index, offset in ((1, -0.1), (2, 0.0), (3, 0.1)):
+        results[f"step{index}_vddh"] = TT.vddh + offset
+        results[f"step{index}_tplh"] = 400e-12
+        results[f"step{index}_tphl"] = 400e-12
+    results.update(changes)
+    return results
+
+
+def test_recorded_vddh_step_log():
+    print("parse and judge the recorded typical VDDH step run")
+    results = prelayout.parse_results((CASES / "vddh_step_tt.log").read_text(), EXPECTED["vddh_step"])
+    figures, checks = prelayout.evaluate_step(TT, results)
+    assert figures["step_tplh"] == pytest.approx(1.23544e-9 - 1.22948e-9)
+    assert figures["step_tphl"] == pytest.approx(1.07992e-9 - 1.06124e-9)
+    assert checks == []
+
+
+@pytest.mark.parametrize("first,last", [(401e-12, 404e-12), (404e-12, 401e-12)])
+def test_step_spread_in_both_orders(first, last):
+    figures, _ = prelayout.evaluate_step(TT, step_results(step1_tphl=first, step3_tphl=last))
+    assert figures["step_tphl"] == pytest.approx(4e-12)
+    assert figures["step_tplh"] == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("key,value", [("step1_vddh", 3.3), ("step3_vddh", 3.5), ("step2_vddh", 3.0)])
+def test_step_at_the_wrong_supply_fails(key, value):
+    with pytest.raises(prelayout.BenchError):
+        prelayout.evaluate_step(TT, step_results(**{key: value}))
+
+
 # judging the sequencing runs
 
 def test_clean_sequence_passes():
@@ -284,10 +383,22 @@ def test_missing_kit_fails(monkeypatch, tmp_path):
         prelayout.prepare(TT, "op", "op.sp", {}, tmp_path)
 
 
-def test_point_with_a_missing_log_section_fails():
+def test_point_with_empty_logs_fails_every_group():
     logs = {run: ("", expected) for run, _, _, expected in prelayout.RUNS}
-    with pytest.raises(prelayout.BenchError):
-        prelayout.judge_point(TT, logs, (CASES / "thin.spice").read_text())
+    report = prelayout.judge_point(TT, logs, (CASES / "thin.spice").read_text())
+    assert not report["pass"]
+    assert [error.split(":")[0] for error in report["errors"]] == ["op", "delay", "sequence", "clock", "vddh_step"]
+
+
+def test_one_broken_group_fails_the_point_and_keeps_the_others():
+    logs = {run: ("", expected) for run, _, _, expected in prelayout.RUNS}
+    logs["clock"] = ((CASES / "clock_no_toggle.log").read_text(), EXPECTED["clock"])
+    logs["vddh_step"] = ((CASES / "vddh_step_tt.log").read_text(), EXPECTED["vddh_step"])
+    report = prelayout.judge_point(TT, logs, (CASES / "thin.spice").read_text())
+    assert not report["pass"]
+    assert "step_tplh" in report["figures"]
+    assert any(error.startswith("clock:") for error in report["errors"])
+    assert any("could not judge clock" in line for line in prelayout.failures({"tt": report}))
 
 
 def rppd_resistance(w, l, bends):
@@ -317,3 +428,16 @@ def test_swing_matches_tail_current_times_load(tmp_path):
     expected = figures["i0"] * load
     print(f"swing {figures['swing']:.4f} V, I0 x RL {expected:.4f} V")
     assert figures["swing"] == pytest.approx(expected, rel=0.03)
+
+
+def test_runs_that_cannot_simulate_fail_the_point(monkeypatch, tmp_path):
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set, the decks cannot be prepared")
+
+    def broken(folder):
+        raise prelayout.BenchError(f"ngspice exited with 1 in {folder.name}")
+
+    monkeypatch.setattr(prelayout, "simulate", broken)
+    reports = prelayout.run_all((TT,), tmp_path, 2)
+    assert not reports["tt"]["pass"]
+    assert len([error for error in reports["tt"]["errors"] if "ngspice exited" in error]) == len(prelayout.RUNS)

@@ -27,7 +27,7 @@ set half = "$&half"
 set halfh = "$&halfh"
 
 save all @n.xfast5.xm0.nsg13_lv_nmos[ids] @n.xslow5.xm0.nsg13_lv_nmos[ids]
-tran 2p 22n
+tran 5p 22n
 
 * delays from the second rising and falling input edges
 foreach ramp fast slow
