@@ -133,3 +133,35 @@ Cases from the second review
      - serious
      - Port buffering is to be disabled, every 3.3 V net kept untouched, and the block to fail where a kit cell pin sits on one.
      - The block is not built yet (pending).
+
+Changes after the plan
+----------------------
+
+The drawn design departs from the plan in one place. MRP1 takes its source from a current limiter (MLIMIT) instead of VDDH, so that the static current from VDDH stays within its bound. A later sizing went further to save area, with a thin-oxide mirror under a thick-oxide cascode (MRCAS) and a hold and VC pull-down biased by a stack that runs from VDDH alone. That later sizing was given to a reviewer with the requirements, the plan and its netlist, who worked cases through it with short ngspice runs. It was not drawn into the library, because its extracted netlist failed the logic check at the ``ss_cold_hv`` corner (X stayed at 3.155 V for 5.4 ns after A fell).
+
+The rows below are the reviewer's findings on that later sizing. The drawn design shares the limiter and a mirror node that only its own diode discharges, and its pre-layout figures show the same misses at ss, so both faults are open for it too. The limiter of the drawn design has not had a review of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The restoring stage cannot follow a 500 MHz clock at ss. At -40 C with 1.08 V and 3.0 V, X stays high and the restoring node never rises above 0.84 V, because the mirror node takes 2355 ps to fall below 0.35 V once MRP1 turns off. Only the subthreshold MRN1 diode and the 0.7 uA of MRSINK discharge it. At 125 C the distortion is 38%.
+     - serious
+     - None yet. The mirror node must be pulled down actively when MRP1 turns off, or the mirror load must carry a real bias current.
+     - The pre-layout bench's clock run, which misses at every ss point. Listed in ``signoff/pending``.
+   * - C2
+     - The rise/fall mismatch is above 10 ps at every corner and changes sign, from +42 ps at ff and -40 C to -218 ps at ss and -40 C with 1.08 V and 3.0 V (20 fF, 10 ns period). The limiter trims one edge of the restoring node, while the other edge is set by the mirror's discharge, which does not track it.
+     - serious
+     - None yet. Both edges of the restoring node must be driven by devices of the same kind and current.
+     - The pre-layout bench's delay run, which reports the mismatch at every point. Listed in ``signoff/pending``.
+   * - C3
+     - No fault was found in the thin-oxide headroom of the restoring mirror (at most 1.354 V settled and 1.363 V peak), in X with VDD lost or with VDDH ramping while VDD is off, in the hold stack (0.51 uA to 3.24 uA), or in the static VDDH current at ff (196.2 uA at -40 C against 200 uA).
+     - none
+     - None needed.
+     - The pre-layout bench's operating-point and sequencing runs.

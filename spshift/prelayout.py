@@ -584,6 +584,32 @@ The largest thin-oxide voltage with VDD off was found at {thin}.
     path.write_text(text)
 
 
+DATASHEET = ROOT / "doc" / "datasheet.md"
+SECTION_BEGIN = "<!-- pre-layout figures: begin, written by python3 -m spshift.prelayout -->"
+SECTION_END = "<!-- pre-layout figures: end -->"
+
+
+def write_datasheet_section(reports, path):
+    """Replace the generated pre-layout section of the datasheet."""
+    text = path.read_text()
+    if text.count(SECTION_BEGIN) != 1 or text.count(SECTION_END) != 1:
+        raise ValueError(f"{path} needs exactly one pre-layout section between its markers")
+    head, rest = text.split(SECTION_BEGIN)
+    _, tail = rest.split(SECTION_END)
+    missed = failures(reports)
+    missed_text = "\n".join(f"- {line}" for line in missed) if missed else "Every check passed at every point."
+    body = f"""
+These figures come from `{COMMAND}` on the schematic netlist `netlists/{CELL}.spice`, before extraction. The points, stimuli and limits of that bench are described in `doc/prelayout.md`.
+
+{markdown_table(table(reports))}
+
+Misses of the pre-layout bench:
+
+{missed_text}
+"""
+    path.write_text(head + SECTION_BEGIN + "\n" + body + "\n" + SECTION_END + tail)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND, description=f"pre-layout bench of {CELL}")
     parser.add_argument("--points", nargs="*", help="subset of point names")
@@ -607,6 +633,9 @@ def main(argv=None):
     if not arguments.no_doc:
         write_doc(reports, DOC)
         print(f"prelayout: wrote {DOC.relative_to(ROOT)}")
+        if not arguments.points:
+            write_datasheet_section(reports, DATASHEET)
+            print(f"prelayout: wrote the pre-layout section of {DATASHEET.relative_to(ROOT)}")
     return 0 if all(report["pass"] for report in reports.values()) else 1
 
 

@@ -441,3 +441,20 @@ def test_runs_that_cannot_simulate_fail_the_point(monkeypatch, tmp_path):
     reports = prelayout.run_all((TT,), tmp_path, 2)
     assert not reports["tt"]["pass"]
     assert len([error for error in reports["tt"]["errors"] if "ngspice exited" in error]) == len(prelayout.RUNS)
+
+
+def test_datasheet_section_is_replaced(tmp_path):
+    sheet = tmp_path / "datasheet.md"
+    sheet.write_text(f"# sheet\n\n{prelayout.SECTION_BEGIN}\nold\n{prelayout.SECTION_END}\n\ntail\n")
+    reports = {"tt": {"pass": True, "figures": {}, "checks": [], "errors": []}}
+    prelayout.write_datasheet_section(reports, sheet)
+    text = sheet.read_text()
+    assert "old" not in text and text.endswith("tail\n")
+    assert "| result | pass |" in text
+
+
+def test_datasheet_without_markers_fails(tmp_path):
+    sheet = tmp_path / "datasheet.md"
+    sheet.write_text("# sheet\n")
+    with pytest.raises(ValueError):
+        prelayout.write_datasheet_section({}, sheet)

@@ -25,6 +25,8 @@ The pre-layout bench simulates the schematic netlist `netlists/sp_lsup_cm_x1.spi
 | vdd_ramp_1u, vdd_ramp_100u | VDDH on, VDD ramped from 0 V in 1 us or 100 us, A low |
 | vdd_loss | A tied to VDD so that X is high, then VDD falls to 0 V in 100 ns |
 | vdd_off | DC operating point with VDD at 0 V and VDDH on, A low |
+| clock | 50% clocks at 500 MHz and 100 MHz with 20 ps edges, 20 fF load, high and low time of the 8th and 2nd output cycle |
+| vddh_step | the delay run's 20 ps ramp into 20 fF, repeated with VDDH lowered and raised by 0.1 V |
 
 ## Limits
 
@@ -40,8 +42,10 @@ The pre-layout bench simulates the schematic netlist `netlists/sp_lsup_cm_x1.spi
 | X during the VDDH ramp, the VDD ramps and from 1 us after VDD loss | at most 10% of the point's final VDDH |
 | X before VDD loss | at least 90% of VDDH |
 | settled voltage across any thin-oxide terminal pair with VDD off | at most 1.65 V |
+| tpLH and tpHL, every load and ramp | at most 500 ps |
+| duty-cycle distortion at 500 MHz, either sign | at most 1% |
 
-Saturation is judged with the vdss operating-point value of the PSP model, not with VGS minus the threshold voltage. Delays run from 50% of the input swing to 50% of the output swing on the second rising and falling input edges. Delays and their mismatch are listed but not judged here, because the datasheet limits apply to the extracted netlist.
+Saturation is judged with the vdss operating-point value of the PSP model, not with VGS minus the threshold voltage. Delays run from 50% of the input swing to 50% of the output swing on the second rising and falling input edges. The delay limit is the datasheet's, applied here to the schematic so that a miss shows before layout, and the extracted netlist must meet it again. The rise/fall mismatch, the 100 MHz distortion and the change of delay with VDDH are listed but not judged here. Duty-cycle distortion is the output high time minus the low time over their sum, so a positive value means a long high phase. When the output does not complete a measured cycle, the clock run has no value to report and the point fails.
 
 ## Results
 
@@ -59,7 +63,7 @@ Saturation is judged with the vdss operating-point value of the PSP model, not w
 | static VDDH current (uA) | 140.0 | 95.9 | 91.8 | 196.1 | 188.1 | 194.8 | 187.2 | 93.0 |
 | tpLH 5 fF, 20 ps (ps) | 1144 | 1803 | 1762 | 785 | 1013 | 800 | 1040 | 1764 |
 | tpHL 5 fF, 20 ps (ps) | 1133 | 1801 | 1772 | 781 | 1009 | 798 | 1039 | 1748 |
-| tpLH 20 fF, 20 ps (ps) | 1193 | 1880 | 1814 | 821 | 1067 | 840 | 1101 | 1812 |
+| tpLH 20 fF, 20 ps (ps) | 1192 | 1880 | 1814 | 821 | 1067 | 840 | 1101 | 1812 |
 | tpHL 20 fF, 20 ps (ps) | 1181 | 1876 | 1823 | 817 | 1063 | 837 | 1098 | 1795 |
 | tpLH 5 fF, 200 ps (ps) | 1189 | 1851 | 1817 | 823 | 1046 | 838 | 1073 | 1820 |
 | tpHL 5 fF, 200 ps (ps) | 1176 | 1845 | 1825 | 819 | 1039 | 836 | 1069 | 1801 |
@@ -68,10 +72,15 @@ Saturation is judged with the vdss operating-point value of the PSP model, not w
 | tpLH - tpHL 5 fF, 20 ps (ps) | +11 | +2 | -10 | +4 | +4 | +2 | +1 | +16 |
 | tpLH - tpHL 20 fF, 20 ps (ps) | +12 | +4 | -9 | +4 | +5 | +3 | +2 | +17 |
 | tpLH - tpHL 5 fF, 200 ps (ps) | +12 | +6 | -7 | +4 | +7 | +2 | +4 | +19 |
-| tpLH - tpHL 20 fF, 200 ps (ps) | +13 | +8 | -6 | +4 | +8 | +3 | +6 | +19 |
+| tpLH - tpHL 20 fF, 200 ps (ps) | +13 | +8 | -6 | +4 | +8 | +3 | +6 | +20 |
+| worst delay (ps) | 1237 | 1928 | 1876 | 859 | 1101 | 878 | 1134 | 1867 |
+| duty-cycle distortion, 500 MHz (%) | +2.9 | +42.7 | +86.1 | +0.9 | +2.4 | +1.1 | +2.7 | +61.4 |
+| duty-cycle distortion, 100 MHz (%) | -0.26 | -0.11 | +0.15 | -0.09 | -0.11 | -0.07 | -0.06 | -0.37 |
+| tpLH change, VDDH -0.1 to +0.1 V (ps) | 12.6 | 20.2 | 4.5 | 10.4 | 18.9 | 14.7 | 26.0 | 1.0 |
+| tpHL change, VDDH -0.1 to +0.1 V (ps) | 13.6 | 24.0 | 21.7 | 11.0 | 19.5 | 16.2 | 31.8 | 16.0 |
 | X high after rise (V) | 3.300 | 3.000 | 3.000 | 3.300 | 3.300 | 3.000 | 3.000 | 3.300 |
 | X low after fall (V) | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| least tail current / I0 | 0.971 | 0.968 | 0.968 | 0.964 | 0.975 | 0.965 | 0.975 | 0.968 |
+| least tail current / I0 | 0.971 | 0.969 | 0.968 | 0.964 | 0.975 | 0.964 | 0.975 | 0.968 |
 | X max, VDDH ramp, VDD off (V) | 0.163 | 0.157 | 0.188 | 0.161 | 0.144 | 0.157 | 0.144 | 0.188 |
 | X max, VDD ramp 1 us (V) | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
 | X max, VDD ramp 100 us (V) | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
@@ -79,10 +88,24 @@ Saturation is judged with the vdss operating-point value of the PSP model, not w
 | X max after VDD loss (V) | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
 | VC with VDD off (V) | 0.130 | 0.116 | 0.242 | 0.265 | 0.091 | 0.244 | 0.086 | 0.246 |
 | thin-oxide max with VDD off (V) | 0.005 | 0.031 | 0.047 | 0.030 | 0.009 | 0.017 | 0.008 | 0.053 |
-| result | pass | pass | pass | pass | pass | pass | pass | pass |
+| result | FAIL | FAIL | FAIL | FAIL | FAIL | FAIL | FAIL | FAIL |
 
 The largest thin-oxide voltage with VDD off was found at tt: XM1 db, ss_hot: XM1 db, ss_cold: XM2 db, ff_cold: XM1 db, ff_hot: XM1 db, ff_low_cold: XM1 db, ff_low_hot: XM1 db, ss_high_cold: XM1 db.
 
 ## Misses
 
-Every check passed at every point.
+- tt: delay = 1.237e-09, limit <= 5e-10
+- tt: dcd_500 = 0.02898, limit <= 0.01
+- ss_hot: delay = 1.928e-09, limit <= 5e-10
+- ss_hot: dcd_500 = 0.4274, limit <= 0.01
+- ss_cold: delay = 1.876e-09, limit <= 5e-10
+- ss_cold: dcd_500 = 0.8612, limit <= 0.01
+- ff_cold: delay = 8.592e-10, limit <= 5e-10
+- ff_hot: delay = 1.101e-09, limit <= 5e-10
+- ff_hot: dcd_500 = 0.02449, limit <= 0.01
+- ff_low_cold: delay = 8.778e-10, limit <= 5e-10
+- ff_low_cold: dcd_500 = 0.01075, limit <= 0.01
+- ff_low_hot: delay = 1.134e-09, limit <= 5e-10
+- ff_low_hot: dcd_500 = 0.02682, limit <= 0.01
+- ss_high_cold: delay = 1.867e-09, limit <= 5e-10
+- ss_high_cold: dcd_500 = 0.6139, limit <= 0.01
