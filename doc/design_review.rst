@@ -117,17 +117,17 @@ Cases from the second review
      - With VDD off and VDDH ramping, nothing drives the restoring node, so X can rise with VDDH or stay mid-level, and losing VDD while X = 1 can leave X high.
      - serious
      - A weak pull-up powered from VDDH alone holds the restoring node in its X = 0 state.
-     - The pre-layout bench runs a VDDH ramp with VDD off and a loss of VDD from X = 1. The sequencing bench after extraction is not written yet (pending).
+     - The pre-layout bench runs a VDDH ramp with VDD off and a loss of VDD from X = 1, and X stays at or below 0.19 V. The plan's circuit without the hold was not simulated, because the hold went into the first sizing. The sequencing bench after extraction is not written yet (pending).
    * - S2
      - Every run moves both supplies together, but the worst cases of a shifter are opposite extremes (ff with VDDH 3.0 V, ss at -40 C with VDDH 3.3 V).
      - serious
      - signoff has a third corner, ss at -40 C with 1.08 V and 3.3 V, for the logic and delay rows, and the pre-layout bench runs ff with 1.32 V and 3.0 V.
-     - The ``ss_cold_hv`` corner of ``signoff/spshift.limits.toml`` and the pre-layout bench. The headroom points are not written yet (pending).
+     - The ``ss_cold_hv`` corner of ``signoff/spshift.limits.toml``, where the logic check passes after extraction, and the pre-layout bench, where the cascode margin falls from +0.39 V at ff, 125 C and 3.3 V to +0.095 V at 3.0 V. The headroom points are not written yet (pending).
    * - S3
      - With VDDH on and VDD off the bleeds stop, VC can rise toward VDDH, and the thin-oxide pair drains drift above 1.65 V.
      - serious
      - VC is fed by a current derived from the VDD bias, so it falls to 0 without VDD and the cascodes turn off.
-     - The pre-layout bench reports the largest thin-oxide voltage with VDD off. The headroom ratings throughout the sequencing runs are not applied yet (pending).
+     - The pre-layout bench reports the largest thin-oxide voltage with VDD off (at most 0.053 V, with VC at most 0.27 V). The plan's circuit was not simulated. The row ``cm_x1_thin_vdd_off`` holds the extracted netlist to 1.65 V once the sequencing bench exists, and the ratings throughout the sequencing runs are not applied yet (pending).
    * - S4
      - The block flow can buffer the 3.3 V ports with 1.2 V kit cells and still pass DRC, LVS and timing.
      - serious

@@ -53,6 +53,7 @@ Every row must hold at every corner on the extracted netlist, with the same inpu
 | cm_x1_swing_cold | load-node swing | at least 1.05 V | as above, at -40 C |
 | cm_x1_static_vddh_ff | static current from VDDH | at most 200 uA | ff, either input level, restoring stage included |
 | cm_x1_sequencing | highest X | at most 10 % of VDDH | VDD off, VDD ramps of 1 us and 100 us, VDDH ramp with VDD off, VDD lost while X = 1 |
+| cm_x1_thin_vdd_off | largest thin-oxide terminal voltage | at most 1.65 V | VDDH on, VDD off, settled |
 | cm_x1_area | area | at most 350 um2 | |
 
 Duty-cycle distortion is the output high time minus the low time over the period. A rise/fall mismatch of 10 ps gives 1% at 500 MHz and 0.2% at 100 MHz, so the two distortion limits are the mismatch limit seen through a clock. Delay shift is the peak-to-peak change of tpLH and tpHL while the sine rides on VDDH, with edges spread over one period of the sine.
