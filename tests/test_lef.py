@@ -87,32 +87,33 @@ def test_pin_without_label_fails(tmp_path):
         lef.cell_lef(str(gds), draw.NAME)
 
 
-def test_label_off_pin_fails(tmp_path):
+PORTS = f".subckt {draw.NAME} A VDD VDDH VSS\n*.PININFO A:I VDD:B VDDH:B VSS:B\n.ends\n"
+
+
+def lef_with_loose_label(tmp_path, pair, name, ports=None):
+    """The LEF of the test cell with one more label placed off every pin shape."""
     layout, top = draw.cell()
-    top.shapes(layout.layer(*ly.METAL3_TEXT)).insert(draw.db.DText("VDDH", draw.db.DTrans(1.0, 2.0)))
+    top.shapes(layout.layer(*pair)).insert(draw.db.DText(name, draw.db.DTrans(1.0, 2.0)))
     gds = draw.write(layout, tmp_path / "case.gds")
+    netlist = None
+    if ports is not None:
+        netlist = tmp_path / "case.spice"
+        netlist.write_text(ports)
+    return lef.cell_lef(str(gds), draw.NAME, str(netlist) if netlist else None)
+
+
+def test_label_off_pin_fails(tmp_path):
     with pytest.raises(lef.LefError, match="lies on no pin shape"):
-        lef.cell_lef(str(gds), draw.NAME)
+        lef_with_loose_label(tmp_path, ly.METAL3_TEXT, "VDDH")
 
 
 def test_inner_net_label_off_pin_is_skipped(tmp_path):
-    layout, top = draw.cell()
-    top.shapes(layout.layer(*ly.METAL1_TEXT)).insert(draw.db.DText("load1", draw.db.DTrans(1.0, 2.0)))
-    gds = draw.write(layout, tmp_path / "case.gds")
-    netlist = tmp_path / "case.spice"
-    netlist.write_text(f".subckt {draw.NAME} A VDD VDDH VSS\n*.PININFO A:I VDD:B VDDH:B VSS:B\n.ends\n")
-    text = lef.cell_lef(str(gds), draw.NAME, str(netlist))
-    assert "load1" not in text
+    assert "load1" not in lef_with_loose_label(tmp_path, ly.METAL1_TEXT, "load1", PORTS)
 
 
 def test_port_label_off_pin_fails_with_netlist(tmp_path):
-    layout, top = draw.cell()
-    top.shapes(layout.layer(*ly.METAL1_TEXT)).insert(draw.db.DText("A", draw.db.DTrans(1.0, 2.0)))
-    gds = draw.write(layout, tmp_path / "case.gds")
-    netlist = tmp_path / "case.spice"
-    netlist.write_text(f".subckt {draw.NAME} A VDD VDDH VSS\n*.PININFO A:I VDD:B VDDH:B VSS:B\n.ends\n")
     with pytest.raises(lef.LefError, match="lies on no pin shape"):
-        lef.cell_lef(str(gds), draw.NAME, str(netlist))
+        lef_with_loose_label(tmp_path, ly.METAL1_TEXT, "A", PORTS)
 
 
 def test_missing_boundary_fails(tmp_path):

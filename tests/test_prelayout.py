@@ -130,21 +130,18 @@ def test_least_swing_is_picked_on_either_side(side):
     assert failed(checks, "swing")
 
 
-@pytest.mark.parametrize("state,device", [("a1", "m1"), ("a0", "m2")])
-def test_pair_just_out_of_saturation_fails(state, device):
+@pytest.mark.parametrize("state,device,check,margin", [
+    ("a1", "m1", "pair_saturation", "pair_margin"),
+    ("a0", "m2", "pair_saturation", "pair_margin"),
+    ("a1", "m3", "cascode_saturation", "cascode_margin"),
+    ("a0", "m4", "cascode_saturation", "cascode_margin"),
+])
+def test_just_out_of_saturation_fails(state, device, check, margin):
     results = op_results()
     results[f"{state}_{device}_vds"] = results[f"{state}_{device}_vdss"] - 0.001
     figures, checks = prelayout.evaluate_op(TT, results)
-    assert figures["pair_margin"] == pytest.approx(-0.001)
-    assert failed(checks, "pair_saturation")
-
-
-@pytest.mark.parametrize("state,device", [("a1", "m3"), ("a0", "m4")])
-def test_cascode_just_out_of_saturation_fails(state, device):
-    results = op_results()
-    results[f"{state}_{device}_vds"] = results[f"{state}_{device}_vdss"] - 0.001
-    _, checks = prelayout.evaluate_op(TT, results)
-    assert failed(checks, "cascode_saturation")
+    assert figures[margin] == pytest.approx(-0.001)
+    assert failed(checks, check)
 
 
 @pytest.mark.parametrize("key", ["a1_drain2", "a0_drain1"])
