@@ -12,7 +12,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/spshift_site.lef
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all gds lef netlists extract views template-check test check signoff prelayout clean
+.PHONY: all gds lef netlists extract views template-check test check signoff handcheck datasheet prelayout clean
 
 all: netlists gds lef extract
 
@@ -65,7 +65,17 @@ test:
 signoff: all
 	signoff run $(CONFIG)
 
+# Second simulations of the bench figures, on the signoff run
+handcheck:
+	$(PYTHON) -m spshift.benches.handcheck
+
+# Extracted and pre-layout figures of the benches into doc/datasheet.md
+datasheet:
+	signoff sim $(CONFIG) delay slew clock ripple --schematic --out build/signoff/schematic
+	$(PYTHON) -m spshift.benches.datasheet
+
 check: test template-check signoff
+	$(MAKE) handcheck
 
 clean:
 	rm -rf build

@@ -34,7 +34,7 @@ Findings of the first review
      - On a falling input edge both pair gates are low for a moment and the tail current falls to 1% to 22% of I0.
      - serious
      - The pair is driven from matched internal gates whose edges overlap high.
-     - The pre-layout bench reports the least tail current while switching at both slew ends. The headroom row after extraction is not written yet (pending).
+     - The pre-layout bench reports the least tail current while switching at both slew ends. After extraction, the delay bench of ``signoff run`` reports the least gate drive of the pair (the larger of AP and AN over VDD, figures ``gate_overlap_*``) while A switches, for the standard driver and for 20 ps and 200 ps ramps, at tt, ss, ss_cold_hv, sf and fs and at -40 C. The least tail current itself after extraction waits for the headroom table (pending).
    * - R5
      - With VDD off and VDDH on, both load nodes sit at VDDH and the symmetric restoring stage leaves X undefined.
      - serious
@@ -59,7 +59,7 @@ Findings of the first review
      - The first-cut swing was 0.95 V to 0.98 V at ss and 125 C, and the restoring PMOS threshold is highest at ss and -40 C, which the plan never ran.
      - serious
      - The swing is sized at ss, with a floor of 1.05 V at ss and -40 C, and the swing and mismatch rows also run at -40 C.
-     - The pre-layout bench reports the swing at ss at 125 C and -40 C. The swing bench after extraction is not written yet (pending).
+     - The pre-layout bench reports the swing at ss at 125 C and -40 C. After extraction, the row ``cm_x1_mismatch_cold`` runs the delay bench of ``signoff run`` at -40 C at every corner. The swing bench after extraction is not written yet (pending).
    * - M1
      - The fast corner was never judged in CI.
      - minor
@@ -100,6 +100,26 @@ Findings of the first review
      - minor
      - The benches have 10 minutes of their own.
      - The CI time of each landing is recorded in its closing note.
+
+Edge matching against input slew
+--------------------------------
+
+This finding comes from the review of the second design's feasibility candidate. It is kept here because the extracted benches now measure it on the drawn cell. The other findings of that review go with the second design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18
+     - A driven by an ideal ramp at tt gives tpLH - tpHL of +12.9 ps at a 20 ps slew, -69 ps at 516 ps and -224 ps at 2.5 ns, the kit's maximum transition, because the two edges are detected by input gates with different thresholds.
+     - serious
+     - The input stage must detect both edges at one threshold and make AP and AN through matched paths after it. This is part of the second design and is not in the drawn cell.
+     - The delay bench of ``signoff run`` drives A with ideal ramps of 20 ps and 200 ps (20% to 80%) as well as the standard driver, at tt, ss, ss_cold_hv, sf and fs (rows ``cm_x1_mismatch`` and ``cm_x1_mismatch_cold``). The slew bench sweeps 20 ps to 2.5 ns at every corner (stretch row ``cm_x1_mismatch_slew``), and the datasheet tabulates it.
 
 Cases from the second review
 ----------------------------

@@ -335,16 +335,21 @@ def point_include(point, extra):
     return "\n".join(lines) + "\n"
 
 
-def prepare(point, run, deck, extra, build):
-    folder = build / point.name / run
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
+def prepare_spiceinit(folder):
+    """Copy the kit's .spiceinit into a run folder."""
     kit = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
     if not os.environ.get("PDK_ROOT") or not kit.is_file():
         raise BenchError("the kit's .spiceinit is not found under $PDK_ROOT")
     # One solver thread per run, so parallel runs stay deterministic.
     (folder / ".spiceinit").write_text(kit.read_text() + "\nset num_threads=1\n")
+
+
+def prepare(point, run, deck, extra, build):
+    folder = build / point.name / run
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    prepare_spiceinit(folder)
     shutil.copy(BENCHES / deck, folder / "deck.sp")
     shutil.copy(NETLIST, folder / "cell.spice")
     (folder / "point.inc").write_text(point_include(point, extra))

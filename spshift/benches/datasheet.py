@@ -1,0 +1,230 @@
+"""Datasheet tables from the bench runs"""
+
+import argparse
+import csv
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+from spshift.benches.handcheck import CheckError, printed_figures
+
+ROOT = Path(__file__).resolve().parent.parent.parent
+EXTRACTED = ROOT / "build" / "signoff" / "spshift"
+SCHEMATIC = ROOT / "build" / "signoff" / "schematic"
+DATASHEET = ROOT / "doc" / "datasheet.md"
+COMMAND = "python3 -m spshift.benches.datasheet"
+SECTION_BEGIN = "<!-- extracted figures: begin, written by python3 -m spshift.benches.datasheet -->"
+SECTION_END = "<!-- extracted figures: end -->"
+
+CORNERS = ("tt", "ss", "ss_cold_hv", "sf", "fs")
+
+# Binding rows of sp_lsup_cm_x1 with a bench of this page: row, label, where suffix
+ROWS = (
+    ("cm_x1_tplh", "tpLH, worst drive and load (ps)", ""),
+    ("cm_x1_tphl", "tpHL, worst drive and load (ps)", ""),
+    ("cm_x1_mismatch", "\\|tpLH - tpHL\\|, worst (ps)", ""),
+    ("cm_x1_mismatch_cold", "\\|tpLH - tpHL\\| at -40 C, worst (ps)", " temp=-40"),
+    ("cm_x1_dcd_500", "distortion at 500 MHz (%)", " period=2n"),
+    ("cm_x1_dcd_100", "distortion at 100 MHz (%)", " period=10n"),
+    ("cm_x1_ripple_tplh", "tpLH peak to peak under ripple (ps)", ""),
+    ("cm_x1_ripple_tphl", "tpHL peak to peak under ripple (ps)", ""),
+)
+
+# Drive variants of the delay bench
+VARIANTS = (
+    ("drive5", "standard driver, 5 fF"),
+    ("drive20", "standard driver, 20 fF"),
+    ("fast5", "20 ps ramp, 5 fF"),
+    ("fast20", "20 ps ramp, 20 fF"),
+    ("slow5", "200 ps ramp, 5 fF"),
+    ("slow20", "200 ps ramp, 20 fF"),
+)
+
+SLEWS_PS = (20, 100, 200, 500, 1000, 2500)
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def read_values(folder):
+    """Return {(row, where): [values]} of a run's spec/values.csv."""
+    path = Path(folder) / "spec" / "values.csv"
+    if not path.is_file():
+        raise DatasheetError(f"no {path}")
+    values = {}
+    with path.open() as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise DatasheetError(f"{path}: no row, where and value columns")
+        for record in reader:
+            try:
+                value = float(record["value"])
+            except (TypeError, ValueError):
+                raise DatasheetError(f"{path}: unparsed value {record['value']!r}") from None
+            values.setdefault((record["row"], record["where"]), []).append(value)
+    return values
+
+
+def worst(values, row, where):
+    """Greatest value of a row at one place, or None where the run gave none."""
+    found = values.get((row, where))
+    return max(found) if found else None
+
+
+def run_output(folder, bench, place):
+    """Figures that one bench run printed, or None where it failed."""
+    try:
+        return printed_figures(Path(folder) / "spec" / bench / place / "post.log")
+    except CheckError:
+        return None
+
+
+def failure_reason(folder, bench, place):
+    path = Path(folder) / "spec" / bench / place / "post.log"
+    if not path.is_file():
+        return "not run"
+    lines = [line.strip() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    return lines[-1] if lines else "no output"
+
+
+def cell(extracted, schematic, form):
+    text = form.format(extracted) if extracted is not None else "no value"
+    text += " / " + (form.format(schematic) if schematic is not None else "no value")
+    return text
+
+
+def rows_table(extracted, schematic):
+    lines = ["| Row | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    for row, label, suffix in ROWS:
+        form = "{:.2f}" if "distortion" in label else "{:.1f}"
+        entries = [cell(worst(extracted, row, corner + suffix), worst(schematic, row, corner + suffix), form)
+                   for corner in CORNERS]
+        lines.append(f"| {label} | " + " | ".join(entries) + " |")
+    return "\n".join(lines)
+
+
+def variants_table(extracted_folder, schematic_folder, place_suffix=""):
+    lines = ["| Drive and load | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    outputs = {corner: (run_output(extracted_folder, "delay", corner + place_suffix),
+                        run_output(schematic_folder, "delay", corner + place_suffix)) for corner in CORNERS}
+    for variant, label in VARIANTS:
+        entries = []
+        for corner in CORNERS:
+            after, before = outputs[corner]
+            entries.append(cell(after.get(f"skew_{variant}_ps") if after else None,
+                                before.get(f"skew_{variant}_ps") if before else None, "{:+.1f}"))
+        lines.append(f"| {label} | " + " | ".join(entries) + " |")
+    return "\n".join(lines)
+
+
+def input_slew_table(extracted_folder):
+    lines = ["| Drive and load | A rising (ps) | A falling (ps) |", "|---|---|---|"]
+    figures = run_output(extracted_folder, "delay", "tt")
+    for variant, label in VARIANTS:
+        rise = figures.get(f"a_rise_{variant}_ps") if figures else None
+        fall = figures.get(f"a_fall_{variant}_ps") if figures else None
+        lines.append(f"| {label} | " + " | ".join("{:.1f}".format(value) if value is not None else "no value"
+                                                   for value in (rise, fall)) + " |")
+    return "\n".join(lines)
+
+
+def slew_table(extracted_folder):
+    lines = ["| Input slew (ps) | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    outputs = {corner: run_output(extracted_folder, "slew", corner) for corner in CORNERS}
+    for slew in SLEWS_PS:
+        entries = []
+        for corner in CORNERS:
+            figures = outputs[corner]
+            value = figures.get(f"skew_slew{slew}_ps") if figures else None
+            entries.append("{:+.1f}".format(value) if value is not None else "no value")
+        lines.append(f"| {slew} | " + " | ".join(entries) + " |")
+    return "\n".join(lines)
+
+
+def failures(folder):
+    out = []
+    for bench, suffixes in (("delay", ("", "_temp_-40")), ("slew", ("",)),
+                            ("clock", ("_period_2n", "_period_10n")), ("ripple", ("",))):
+        for corner in CORNERS:
+            for suffix in suffixes:
+                if run_output(folder, bench, corner + suffix) is None:
+                    out.append(f"{bench} at {corner}{suffix.replace('_', ' ')}: "
+                               f"{failure_reason(folder, bench, corner + suffix)}")
+    return out
+
+
+def run_name(folder):
+    report = Path(folder) / "report.json"
+    if not report.is_file():
+        raise DatasheetError(f"no {report}; run make check first")
+    version = json.loads(report.read_text()).get("version", "unknown")
+    try:
+        commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
+                                capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        raise DatasheetError("git describe failed") from None
+    return version, commit
+
+
+def section(extracted_folder, schematic_folder):
+    extracted = read_values(extracted_folder)
+    schematic = read_values(schematic_folder)
+    version, commit = run_name(extracted_folder)
+    missed = failures(extracted_folder)
+    missed_text = "\n".join(f"- {line}" for line in missed) if missed else "Every run gave its figures."
+    return f"""
+These figures come from `signoff run signoff/spshift.toml` (signoff {version}) on the extracted netlist of commit {commit}, and the pre-layout figures beside them from `signoff sim signoff/spshift.toml delay slew clock ripple --schematic` on the same commit, so both columns come from the same benches. This section is written by `{COMMAND}` (`make datasheet`). Each entry reads extracted / pre-layout.
+
+{rows_table(extracted, schematic)}
+
+The signed rise/fall mismatch (tpLH - tpHL, ps) of every drive and load of the delay bench:
+
+{variants_table(extracted_folder, schematic_folder)}
+
+The same at -40 C:
+
+{variants_table(extracted_folder, schematic_folder, "_temp_-40")}
+
+The measured 20% to 80% slew of A at tt, for the standard driver and the ideal ramps:
+
+{input_slew_table(extracted_folder)}
+
+The signed mismatch against the slew of an ideal ramp on A, 20 fF, after extraction (the slew bench):
+
+{slew_table(extracted_folder)}
+
+Runs that gave no figures after extraction:
+
+{missed_text}
+"""
+
+
+def write(path, text):
+    body = path.read_text()
+    if body.count(SECTION_BEGIN) != 1 or body.count(SECTION_END) != 1:
+        raise DatasheetError(f"{path} needs exactly one extracted section between its markers")
+    head, rest = body.split(SECTION_BEGIN)
+    _, tail = rest.split(SECTION_END)
+    path.write_text(head + SECTION_BEGIN + "\n" + text + "\n" + SECTION_END + tail)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=COMMAND, description="write the extracted figures into the datasheet")
+    parser.add_argument("--extracted", default=str(EXTRACTED), help="folder of the signoff run")
+    parser.add_argument("--schematic", default=str(SCHEMATIC), help="folder of the schematic signoff sim")
+    parser.add_argument("--datasheet", default=str(DATASHEET))
+    arguments = parser.parse_args(argv)
+    try:
+        text = section(arguments.extracted, arguments.schematic)
+        write(Path(arguments.datasheet), text)
+    except DatasheetError as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    print(f"datasheet: wrote the extracted section of {arguments.datasheet}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,80 @@
+"""Datasheet tables from the bench runs"""
+
+import pytest
+
+from spshift.benches import datasheet
+
+
+def write_values(folder, rows):
+    path = folder / "spec" / "values.csv"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("row,where,value,unit,netlist\n" + "".join(f"{row},{where},{value},ps,layout\n"
+                                                              for row, where, value in rows))
+
+
+def write_post(folder, bench, place, text):
+    path = folder / "spec" / bench / place / "post.log"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+
+
+# values.csv
+
+@pytest.mark.parametrize("values", [(97.7, 104.5), (104.5, 97.7)])
+def test_worst_is_the_greatest_in_either_order(tmp_path, values):
+    print(f"worst of {values}")
+    write_values(tmp_path, [("cm_x1_mismatch", "tt", value) for value in values])
+    found = datasheet.read_values(tmp_path)
+    assert datasheet.worst(found, "cm_x1_mismatch", "tt") == 104.5
+
+
+def test_place_without_values_has_no_worst(tmp_path):
+    write_values(tmp_path, [("cm_x1_mismatch", "tt", 5.0)])
+    found = datasheet.read_values(tmp_path)
+    assert datasheet.worst(found, "cm_x1_mismatch", "ss") is None
+    assert datasheet.worst(found, "cm_x1_mismatch_cold", "tt temp=-40") is None
+
+
+def test_missing_values_fail(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values(tmp_path)
+
+
+@pytest.mark.parametrize("text", ["row,where\ncm_x1_tplh,tt\n", "row,where,value\ncm_x1_tplh,tt,fast\n"])
+def test_garbled_values_fail(tmp_path, text):
+    path = tmp_path / "spec" / "values.csv"
+    path.parent.mkdir(parents=True)
+    path.write_text(text)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values(tmp_path)
+
+
+# tables
+
+def test_rows_table_pairs_extracted_with_prelayout():
+    extracted = {("cm_x1_tplh", "tt"): [2218.4, 2294.4]}
+    schematic = {("cm_x1_tplh", "tt"): [1192.0]}
+    table = datasheet.rows_table(extracted, schematic)
+    line = next(line for line in table.splitlines() if line.startswith("| tpLH"))
+    assert "| 2294.4 / 1192.0 |" in line
+    assert line.count("no value / no value") == len(datasheet.CORNERS) - 1
+
+
+def test_failed_run_is_listed_with_its_reason(tmp_path):
+    print("a clock run that printed only its error")
+    write_post(tmp_path, "clock", "tt_period_2n", "clock: X never toggles\n")
+    write_post(tmp_path, "delay", "tt", "tplh_ps = 2218\n")
+    missed = datasheet.failures(tmp_path)
+    assert "clock at tt period 2n: clock: X never toggles" in missed
+    assert not any(line.startswith("delay at tt:") for line in missed)
+    assert any(line.startswith("ripple at tt: not run") for line in missed)
+
+
+def test_section_markers_must_be_there_once(tmp_path):
+    path = tmp_path / "datasheet.md"
+    path.write_text("# datasheet\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.write(path, "table")
+    path.write_text(f"a\n{datasheet.SECTION_BEGIN}\nold\n{datasheet.SECTION_END}\nb\n")
+    datasheet.write(path, "new")
+    assert path.read_text() == f"a\n{datasheet.SECTION_BEGIN}\nnew\n{datasheet.SECTION_END}\nb\n"

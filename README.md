@@ -13,8 +13,10 @@ Every other cell of the plan is listed in `signoff/pending` until it is built. T
 
 ## Setting up
 
-The project needs the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2` and these tools on `PATH`: KLayout, xschem 3.4, Magic, Netgen, ngspice, GNU Make, Python 3.10 or newer, and `signoff`, the sign-off command of this machine. Install the Python package with its test dependencies:
+The project needs the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2` and these tools on `PATH`: KLayout, xschem 3.4, Magic, Netgen, ngspice, GNU Make, Python 3.10 or newer with NumPy and the klayout module, and `signoff`, the sign-off command of this machine. Install the Python package with its test dependencies into a virtual environment inside the clone, as CI does, so that nothing outside the clone changes:
 
+    python3 -m venv --system-site-packages .venv
+    . .venv/bin/activate
     python3 -m pip install -e ".[test]"
 
 Then two commands do all the work:
@@ -22,9 +24,21 @@ Then two commands do all the work:
 | Command | What it does |
 |---|---|
 | `make` | writes the schematic netlists with xschem, draws every cell with KLayout, writes the LEF views and extracts every cell with `signoff extract` |
-| `make check` | runs the unit tests and the template check, then `signoff run signoff/spshift.toml` on what `make` built |
+| `make check` | runs the unit tests and the template check, then `signoff run signoff/spshift.toml` on what `make` built, then the hand checks |
 
-Only a `signoff run` whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints on every run. `make views` copies the rebuilt LEF and netlists over the committed ones after a change, and `make prelayout` runs the pre-layout bench of the current-mode shifter.
+Only a `signoff run` whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints on every run. `make check` ends with `make handcheck`, which compares the delay, clock and ripple figures of the signoff run at tt with second simulations (the decks in `benches/handcheck/`). `make views` copies the rebuilt LEF and netlists over the committed ones after a change, `make prelayout` runs the pre-layout bench of the current-mode shifter, and `make datasheet` runs the delay, slew, clock and ripple benches on the schematic netlists and writes the extracted and pre-layout figures of the last `make check` into `doc/datasheet.md`.
+
+## Benches
+
+signoff runs these ngspice benches on the netlists that `signoff extract` writes, at tt, ss, ss_cold_hv, sf and fs. Each deck writes its waveforms, and a post-processing step in `spshift/benches/` measures them and fails the run when X does not toggle or does not reach both levels.
+
+| Bench | Deck | Figures |
+|---|---|---|
+| delay | `benches/delay.sp` | tpLH, tpHL and \|tpLH - tpHL\| at 5 fF and 20 fF, with the standard driver and with ideal ramps of 20 ps and 200 ps |
+| slew | `benches/slew.sp` | tpLH - tpHL against ramps of 20 ps to 2.5 ns, 20 fF |
+| clock | `benches/clock.sp` | duty-cycle distortion at 500 MHz and 100 MHz, 20 fF |
+| ripple | `benches/ripple.sp` | peak-to-peak tpLH and tpHL under a 100 mV, 10 MHz sine on VDDH |
+| tap | `benches/tap.sp` | supply current through sp_tap_dh |
 
 ## Layout of the repository
 
@@ -34,6 +48,7 @@ Only a `signoff run` whose last line reads `SIGNOFF PASS` is signed off. `SIGNOF
 | `netlists/` | netlists written by xschem from the schematics (generated, committed) |
 | `spshift/layout/` | KLayout Python scripts that draw the cells |
 | `spshift/views/` | the LEF writer |
+| `spshift/benches/` | post-processing of the signoff benches, the hand checks and the datasheet tables |
 | `spshift/checks/` | the project's own checks |
 | `lef/`, `verilog/` | committed views |
 | `benches/` | ngspice testbenches |

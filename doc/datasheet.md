@@ -32,21 +32,24 @@ Every thick-oxide device is drawn with L of at least 0.6 um (NMOS) or 0.5 um (PM
 | tt | tt | 1.2 V | 3.3 V | 25 C | typical |
 | ss | ss | 1.08 V | 3.0 V | 125 C | wcs |
 | ss_cold_hv | ss | 1.08 V | 3.3 V | -40 C | wcs |
+| sf | sf | 1.2 V | 3.3 V | 25 C | typical |
+| fs | fs | 1.2 V | 3.3 V | 25 C | typical |
 
-The `ss_cold_hv` corner pairs the slowest devices with the highest VDDH, because there a shifter's pull-downs are weakest against its loads. The static-current row is judged at ff (1.32 V, 3.3 V) at -40 C and 125 C, which the bench sweeps itself.
+The `ss_cold_hv` corner pairs the slowest devices with the highest VDDH, because there a shifter's pull-downs are weakest against its loads. The skewed corners `sf` and `fs` are where the balance of the rising and falling paths moves most. The static-current row is judged at ff (1.32 V, 3.3 V) at -40 C and 125 C, which the bench sweeps itself.
 
 ### Specification
 
-Every row must hold at every corner on the extracted netlist, with the same input driver and load for every cell. The input slew range of the characterisation is 20 ps to 200 ps, and its ends are the two slews of the delay rows.
+Every row must hold at every corner on the extracted netlist, with the same input driver and load for every cell. The standard driver is an ideal source with 20 ps edges through two 1.2 V inverters sized like `sg13g2_inv_1`, and the load is a lumped capacitor on X. The input slew range of the characterisation is 20 ps to 200 ps (20% to 80%), and its ends are the two ideal ramps of the delay rows. The mismatch rows hold over that range only. The slew bench reports the mismatch up to 2.5 ns, the kit's maximum transition, without binding it.
 
 | Row | Figure | Limit | Conditions |
 |---|---|---|---|
-| cm_x1_tplh | tpLH | at most 500 ps | 5 fF and 20 fF, input slew 20 ps and 200 ps |
+| cm_x1_tplh | tpLH | at most 500 ps | 5 fF and 20 fF, standard driver and input slew 20 ps and 200 ps |
 | cm_x1_tphl | tpHL | at most 500 ps | as above |
 | cm_x1_mismatch | \|tpLH - tpHL\| | at most 10 ps | as above |
 | cm_x1_mismatch_cold | \|tpLH - tpHL\| | at most 10 ps | as above, at -40 C |
-| cm_x1_dcd_500 | duty-cycle distortion | at most 1.0 % | 50% clock at 500 MHz, 20 fF |
-| cm_x1_dcd_100 | duty-cycle distortion | at most 0.2 % | 50% clock at 100 MHz, 20 fF |
+| cm_x1_mismatch_slew | \|tpLH - tpHL\| | reported, not binding | 20 fF, input slew 20 ps to 2.5 ns |
+| cm_x1_dcd_500 | duty-cycle distortion | at most 1.0 % | 50% clock at 500 MHz through the standard driver, 20 fF |
+| cm_x1_dcd_100 | duty-cycle distortion | at most 0.2 % | 50% clock at 100 MHz through the standard driver, 20 fF |
 | cm_x1_ripple_tplh | tpLH peak to peak | at most 3 ps | 100 mV, 10 MHz sine on VDDH |
 | cm_x1_ripple_tphl | tpHL peak to peak | at most 3 ps | as above |
 | cm_x1_swing | load-node swing | at least 1.05 V | lesser of load1 and load2 |
@@ -56,9 +59,30 @@ Every row must hold at every corner on the extracted netlist, with the same inpu
 | cm_x1_thin_vdd_off | largest thin-oxide terminal voltage | at most 1.65 V | VDDH on, VDD off, settled |
 | cm_x1_area | area | at most 350 um2 | |
 
-Duty-cycle distortion is the output high time minus the low time over the period. A rise/fall mismatch of 10 ps gives 1% at 500 MHz and 0.2% at 100 MHz, so the two distortion limits are the mismatch limit seen through a clock. Delay shift is the peak-to-peak change of tpLH and tpHL while the sine rides on VDDH, with edges spread over one period of the sine.
+Delays run from 50% of VDD on A to 50% of VDDH on X. An edge counts only when X crosses its threshold once for every edge of A, in the same direction, and reaches within 10% of VSS or VDDH between its edges. Otherwise the run fails and the row has no value.
+
+Duty-cycle distortion is the output high time minus the low time over the period, measured at X, less the same figure at A, so that the driver's own distortion is not charged to the cell. A rise/fall mismatch of 10 ps gives 1% at 500 MHz and 0.2% at 100 MHz, so the two distortion limits are the mismatch limit seen through a clock. Delay shift is the peak-to-peak change of tpLH and tpHL while the sine rides on VDDH, with edges spread over one period of the sine and X's threshold at half the instantaneous VDDH.
 
 The rows are written in `signoff/spshift.limits.toml`. A row whose bench does not exist yet is listed in `signoff/pending`.
+
+### Extracted figures
+
+<!-- extracted figures: begin, written by python3 -m spshift.benches.datasheet -->
+<!-- extracted figures: end -->
+
+### Hand checks
+
+Each kind of bench figure is checked against a second simulation on every `make check`, by `python3 -m spshift.benches.handcheck` (`make handcheck`), at tt on the extracted netlist. The second decks are in `benches/handcheck/`. The command fails when a difference exceeds its tolerance or a figure is missing, unless the comparison is listed in `signoff/pending` under a `handcheck:` key, in which case it is printed as a listed miss.
+
+| Bench figure | Second simulation | Tolerance | Result at tt |
+|---|---|---|---|
+| tpLH and tpHL, 20 ps ramp, 20 fF | the same stimulus in `benches/handcheck/delay.sp`, measured by ngspice `meas` at a 10 ps step | 3 ps | agrees |
+| distortion at 100 MHz, signed | 2 (tpHL - tpLH) / T from the sixth cycle of the same clock in `benches/handcheck/clock.sp`, measured by ngspice `meas` | 0.05 % | agrees |
+| distortion at 100 MHz, signed | 2 (tpHL - tpLH) / T from the delay bench's standard driver at 20 fF | 0.05 % | listed miss |
+| tpLH and tpHL peak to peak under ripple | the same ripple run in `benches/handcheck/ripple.sp`, each edge measured by ngspice `meas` | 0.3 ps | agrees |
+| tpLH and tpHL peak to peak under ripple | the delay change over DC steps of VDDH by -0.1 V and +0.1 V, `benches/handcheck/vddh_step.sp` | 1 ps or 25 %, the larger | tpHL agrees, tpLH is a listed miss |
+
+The two listed misses are properties of the drawn cell, not of the benches. Its delay depends on the time since its last edge, because the restoring stage's mirror node recovers with a time constant of 10 ns to 16 ns. The delay bench times each edge from a settled state, and at tt its tpLH is then 2249 ps, while a cell that toggles every 5 ns rises in about 2053 ps. The 100 MHz distortion therefore has the opposite sign from the one that the settled delays predict. Under ripple, tpLH follows the slope of VDDH as well as its level, so its spread under the 10 MHz sine is about four times the spread over DC steps.
 
 ### Pre-layout figures
 
@@ -129,14 +153,15 @@ Misses of the pre-layout bench:
 
 ## Sign-off state
 
-These results come from `signoff run signoff/spshift.toml` on the extracted netlists of the drawn cells. The run ended with SIGNOFF OPEN, because the benches of most specification rows, Liberty and the routed block do not exist yet (`signoff/pending`).
+These results come from `signoff run signoff/spshift.toml` on the extracted netlists of the drawn cells. The run ended with SIGNOFF OPEN. The delay, clock and ripple rows of `sp_lsup_cm_x1` are measured at every corner and missed (see the extracted figures above), and the swing, static-current and sequencing benches, Liberty and the routed block do not exist yet. Every open item is listed in `signoff/pending`.
 
 | Check | sp_lsup_cm_x1 | sp_tap_dh |
 |---|---|---|
 | drc, lvs, lef, pex | pass | pass |
 | abutment (with each other and with sg13g2_nand2_1, sg13g2_dfrbpq_1, sg13g2_fill_1) | pass | pass |
 | original | pass | not compared (no devices) |
-| logic at tt, ss and ss_cold_hv | pass | a bench stands in (no current between the supplies) |
+| logic at tt, ss, ss_cold_hv, sf and fs | pass | a bench stands in (no current between the supplies) |
+| delay, clock and ripple rows at every corner | missed | none |
 | area, from LVS | 918.09 um2 (121.44 um wide) | 3.63 um2 |
 
 ## sp_tap_dh
