@@ -175,7 +175,7 @@ def section(extracted_folder, schematic_folder):
     missed = failures(extracted_folder)
     missed_text = "\n".join(f"- {line}" for line in missed) if missed else "Every run gave its figures."
     return f"""
-These figures come from `signoff run signoff/spshift.toml` (signoff {version}) on the extracted netlist of commit {commit}, and the pre-layout figures beside them from `signoff sim signoff/spshift.toml delay slew clock ripple --schematic` on the same commit, so both columns come from the same benches. This section is written by `{COMMAND}` (`make datasheet`). Each entry reads extracted / pre-layout.
+These figures come from `signoff run signoff/spshift.toml` (signoff {version}) on the extracted netlist of commit {commit}, and the pre-layout figures beside them from `signoff sim signoff/spshift.toml delay slew clock ripple --schematic` on the same commit, so both columns come from the same benches. This section is written by `{COMMAND}` (`make datasheet`). Each entry reads extracted / pre-layout. The delay bench times each edge from a settled state, while the older pre-layout bench below times the second edges of a 10 ns period, so their pre-layout mismatches differ for this cell, whose delay depends on the time since its last edge.
 
 {rows_table(extracted, schematic)}
 
