@@ -68,6 +68,72 @@ The rows are written in `signoff/spshift.limits.toml`. A row whose bench does no
 ### Extracted figures
 
 <!-- extracted figures: begin, written by python3 -m spshift.benches.datasheet -->
+
+These figures come from `signoff run signoff/spshift.toml` (signoff 1.6c) on the extracted netlist of commit b763543, and the pre-layout figures beside them from `signoff sim signoff/spshift.toml delay slew clock ripple --schematic` on the same commit, so both columns come from the same benches. This section is written by `python3 -m spshift.benches.datasheet` (`make datasheet`). Each entry reads extracted / pre-layout. The delay bench times each edge from a settled state, while the older pre-layout bench below times the second edges of a 10 ns period, so their pre-layout mismatches differ for this cell, whose delay depends on the time since its last edge.
+
+| Row | tt | ss | ss_cold_hv | sf | fs |
+|---|---|---|---|---|---|
+| tpLH, worst drive and load (ps) | 2290.7 / 1314.2 | 3900.1 / 2063.0 | 4265.2 / 2083.4 | 2333.4 / 1330.8 | 2256.4 / 1302.9 |
+| tpHL, worst drive and load (ps) | 2195.8 / 1251.9 | 3879.4 / 1957.0 | 4411.4 / 1890.5 | 2232.9 / 1261.3 | 2164.1 / 1245.5 |
+| \|tpLH - tpHL\|, worst (ps) | 103.0 / 69.5 | 26.1 / 112.8 | 149.7 / 202.2 | 102.6 / 70.7 | 106.8 / 73.5 |
+| \|tpLH - tpHL\| at -40 C, worst (ps) | 64.6 / 65.0 | 208.8 / 181.0 | 149.7 / 202.2 | 67.8 / 66.1 | 59.5 / 68.1 |
+| distortion at 500 MHz (%) | no value / 2.19 | no value / 40.67 | no value / 57.10 | no value / 2.36 | no value / 2.01 |
+| distortion at 100 MHz (%) | 1.89 / 0.46 | 10.41 / 0.37 | 28.59 / 0.67 | 1.96 / 0.51 | 1.80 / 0.44 |
+| tpLH peak to peak under ripple (ps) | 17.1 / 13.2 | 41.2 / 24.6 | 54.6 / 17.2 | 18.4 / 12.8 | 16.6 / 13.7 |
+| tpHL peak to peak under ripple (ps) | 4.1 / 13.1 | 4.0 / 24.0 | 14.1 / 16.3 | 2.9 / 12.6 | 5.2 / 13.4 |
+
+The signed rise/fall mismatch (tpLH - tpHL, ps) of every drive and load of the delay bench:
+
+| Drive and load | tt | ss | ss_cold_hv | sf | fs |
+|---|---|---|---|---|---|
+| standard driver, 5 fF | +102.9 / +69.1 | +25.3 / +111.1 | -134.9 / +202.2 | +102.6 / +67.5 | +105.4 / +70.9 |
+| standard driver, 20 fF | +103.0 / +69.5 | +26.1 / +112.8 | -135.4 / +202.2 | +101.2 / +66.6 | +106.8 / +73.5 |
+| 20 ps ramp, 5 fF | +96.6 / +65.5 | +15.4 / +105.3 | -149.0 / +193.1 | +97.9 / +65.5 | +98.6 / +67.3 |
+| 20 ps ramp, 20 fF | +96.6 / +66.2 | +16.3 / +106.8 | -149.7 / +193.9 | +96.4 / +64.5 | +100.0 / +69.4 |
+| 200 ps ramp, 5 fF | +95.1 / +61.8 | +19.8 / +104.4 | -145.4 / +192.5 | +102.0 / +70.7 | +90.7 / +54.7 |
+| 200 ps ramp, 20 fF | +94.9 / +62.3 | +20.7 / +106.1 | -146.2 / +193.0 | +100.6 / +69.4 | +92.3 / +57.4 |
+
+The same at -40 C:
+
+| Drive and load | tt | ss | ss_cold_hv | sf | fs |
+|---|---|---|---|---|---|
+| standard driver, 5 fF | +64.6 / +64.8 | -194.5 / +180.1 | -134.9 / +202.2 | +67.8 / +64.8 | +58.5 / +66.3 |
+| standard driver, 20 fF | +64.4 / +65.0 | -194.6 / +181.0 | -135.4 / +202.2 | +66.3 / +63.6 | +59.5 / +68.1 |
+| 20 ps ramp, 5 fF | +57.8 / +62.0 | -208.8 / +171.4 | -149.0 / +193.1 | +63.5 / +63.3 | +51.1 / +62.8 |
+| 20 ps ramp, 20 fF | +57.6 / +62.2 | -208.8 / +172.4 | -149.7 / +193.9 | +62.0 / +62.1 | +52.4 / +64.5 |
+| 200 ps ramp, 5 fF | +56.4 / +57.6 | -205.4 / +170.7 | -145.4 / +192.5 | +66.4 / +66.1 | +44.9 / +50.5 |
+| 200 ps ramp, 20 fF | +56.0 / +57.7 | -205.3 / +171.4 | -146.2 / +193.0 | +64.6 / +65.1 | +45.8 / +52.4 |
+
+The measured 20% to 80% slew of A at tt, for the standard driver and the ideal ramps:
+
+| Drive and load | A rising (ps) | A falling (ps) |
+|---|---|---|
+| standard driver, 5 fF | 50.9 | 39.5 |
+| standard driver, 20 fF | 50.9 | 39.5 |
+| 20 ps ramp, 5 fF | 20.0 | 20.0 |
+| 20 ps ramp, 20 fF | 20.0 | 20.0 |
+| 200 ps ramp, 5 fF | 200.0 | 200.0 |
+| 200 ps ramp, 20 fF | 200.0 | 200.0 |
+
+The signed mismatch against the slew of an ideal ramp on A, 20 fF, after extraction (the slew bench):
+
+| Input slew (ps) | tt | ss | ss_cold_hv | sf | fs |
+|---|---|---|---|---|---|
+| 20 | +96.1 | +15.6 | -151.2 | +95.8 | +99.9 |
+| 100 | +99.0 | +21.6 | -145.2 | +101.0 | +100.6 |
+| 200 | +95.0 | +20.8 | -146.5 | +100.6 | +92.4 |
+| 500 | +77.2 | +0.4 | -161.7 | +102.8 | +55.8 |
+| 1000 | +62.0 | -26.8 | -209.5 | +126.0 | +5.7 |
+| 2500 | +50.5 | -60.4 | -330.0 | +248.6 | -126.3 |
+
+Runs that gave no figures after extraction:
+
+- clock at tt period 2n: clock: X does not fall after the settling periods
+- clock at ss period 2n: clock: X does not fall after the settling periods
+- clock at ss_cold_hv period 2n: clock: X completes 0 of 8 measured periods
+- clock at sf period 2n: clock: X does not fall after the settling periods
+- clock at fs period 2n: clock: X does not fall after the settling periods
+
 <!-- extracted figures: end -->
 
 ### Hand checks
