@@ -594,13 +594,18 @@ SECTION_BEGIN = "<!-- pre-layout figures: begin, written by python3 -m spshift.p
 SECTION_END = "<!-- pre-layout figures: end -->"
 
 
+def replace_section(path, begin, end, body):
+    """Replace the text between one begin marker and one end marker of a generated document."""
+    text = path.read_text()
+    if text.count(begin) != 1 or text.count(end) != 1:
+        raise ValueError(f"{path} needs exactly one generated section between {begin} and {end}")
+    head, rest = text.split(begin)
+    _, tail = rest.split(end)
+    path.write_text(head + begin + "\n" + body + "\n" + end + tail)
+
+
 def write_datasheet_section(reports, path):
     """Replace the generated pre-layout section of the datasheet."""
-    text = path.read_text()
-    if text.count(SECTION_BEGIN) != 1 or text.count(SECTION_END) != 1:
-        raise ValueError(f"{path} needs exactly one pre-layout section between its markers")
-    head, rest = text.split(SECTION_BEGIN)
-    _, tail = rest.split(SECTION_END)
     missed = failures(reports)
     missed_text = "\n".join(f"- {line}" for line in missed) if missed else "Every check passed at every point."
     body = f"""
@@ -612,7 +617,7 @@ Misses of the pre-layout bench:
 
 {missed_text}
 """
-    path.write_text(head + SECTION_BEGIN + "\n" + body + "\n" + SECTION_END + tail)
+    replace_section(path, SECTION_BEGIN, SECTION_END, body)
 
 
 def main(argv=None):

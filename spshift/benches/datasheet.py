@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 from spshift.benches.handcheck import CheckError, printed_figures
+from spshift.prelayout import replace_section
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 EXTRACTED = ROOT / "build" / "signoff" / "spshift"
@@ -202,12 +203,10 @@ Runs that gave no figures after extraction:
 
 
 def write(path, text):
-    body = path.read_text()
-    if body.count(SECTION_BEGIN) != 1 or body.count(SECTION_END) != 1:
-        raise DatasheetError(f"{path} needs exactly one extracted section between its markers")
-    head, rest = body.split(SECTION_BEGIN)
-    _, tail = rest.split(SECTION_END)
-    path.write_text(head + SECTION_BEGIN + "\n" + text + "\n" + SECTION_END + tail)
+    try:
+        replace_section(path, SECTION_BEGIN, SECTION_END, text)
+    except ValueError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def main(argv=None):
