@@ -241,3 +241,30 @@ def test_garbled_line_fails(tmp_path, monkeypatch):
     lines[500] = lines[500].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
     assert_fails(*run_post(tmp_path, monkeypatch), "unparsed value")
+
+
+@pytest.mark.parametrize("x_period,passes", [(10.9e-9, True), (11.1e-9, False)])
+def test_x_period_tolerance(tmp_path, monkeypatch, x_period, passes):
+    print(f"X toggles with a {x_period * 1e9:.1f} ns period against 10 ns on A")
+    time, a, _ = waveforms()
+    own = []
+    for number in range(PERIODS):
+        rise = 2e-9 + number * x_period
+        own += [(rise, True), (rise + x_period / 2, False)]
+    write_run(tmp_path, time, a, trapezoid(time, own, VDDH))
+    code, figures, error = run_post(tmp_path, monkeypatch)
+    if passes:
+        assert code == 0, error
+    else:
+        assert_fails(code, figures, error, "does not follow A")
+
+
+@pytest.mark.parametrize("asked,passes", [("10.09n", True), ("10.11n", False)])
+def test_period_tolerance(tmp_path, monkeypatch, asked, passes):
+    print(f"signoff asked for {asked}, the deck ran 10 ns")
+    write_run(tmp_path, *waveforms())
+    code, figures, error = run_post(tmp_path, monkeypatch, period=asked)
+    if passes:
+        assert code == 0, error
+    else:
+        assert_fails(code, figures, error, "asked for")

@@ -284,3 +284,33 @@ def test_step_folder_checks_its_supplies(tmp_path):
     assert figures["tphl_step_ps"] == pytest.approx(7, abs=0.01)
     with pytest.raises(wf.BenchError, match="nominal VDDH"):
         vddh_step.evaluate_folder(tmp_path, VDD, 3.0)
+
+
+# tolerances on the sine, just inside and just past
+
+@pytest.mark.parametrize("share,passes", [(0.951, True), (0.949, False), (1.049, True), (1.051, False)])
+def test_ripple_amplitude_tolerance(tmp_path, share, passes):
+    print(f"ripple: sine at {share:.1%} of 100 mV")
+    path = ripple_file(tmp_path, modulated(2000 * PS, 1 * PS), modulated(2100 * PS, 1 * PS),
+                       amplitude=share * ripple.RIPPLE_AMPLITUDE)
+    if passes:
+        evaluate(path)
+    else:
+        with pytest.raises(wf.BenchError, match="mV expected"):
+            evaluate(path)
+
+
+@pytest.mark.parametrize("spacing_deg,passes", [(1.9, True), (2.1, False)])
+def test_edge_spacing_tolerance(tmp_path, spacing_deg, passes):
+    print(f"ripple: edges {spacing_deg} degrees off their even spacing")
+    # A longer half period widens seven gaps and narrows the eighth by seven times as much
+    half = HALF + spacing_deg / (ripple.EDGES - 1) / (720 * ripple.RIPPLE_FREQUENCY)
+    path = ripple_file(tmp_path, modulated(2000 * PS, 1 * PS), modulated(2100 * PS, 1 * PS), half=half)
+    phases = sorted(math.degrees(ripple_phase(START + index * 2 * half, START + 2 * ripple.WARMUP * half)) % 360
+                    for index in range(ripple.WARMUP, ripple.WARMUP + ripple.EDGES))
+    print(f"  widest gap off by {max(abs(gap - 45) for gap in np.diff(phases + [phases[0] + 360])):.2f} degrees")
+    if passes:
+        evaluate(path)
+    else:
+        with pytest.raises(wf.BenchError, match="not spread evenly"):
+            evaluate(path)
