@@ -63,7 +63,7 @@ Delays run from 50% of VDD on A to 50% of VDDH on X. An edge counts only when X 
 
 Duty-cycle distortion is the output high time minus the low time over the period, measured at X, less the same figure at A, so that the driver's own distortion is not charged to the cell. A rise/fall mismatch of 10 ps gives 1% at 500 MHz and 0.2% at 100 MHz, so the two distortion limits are the mismatch limit seen through a clock. Delay shift is the peak-to-peak change of tpLH and tpHL while the sine rides on VDDH, with edges spread over one period of the sine and X's threshold at half the instantaneous VDDH.
 
-The rows are written in `signoff/spshift.limits.toml`. A row whose bench does not exist yet is listed in `signoff/pending`.
+The rows are written in `signoff/spshift.limits.toml`. A row that misses its limit, or whose bench does not exist yet, is listed in `signoff/pending` with its measured value or its reason.
 
 ### Extracted figures
 
