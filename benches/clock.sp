@@ -33,7 +33,7 @@ xdut a x vdd vddh 0 sp_lsup_cm_x1
 cload x 0 20f
 
 .control
-* A 50 ps step moved edges by 2 to 3.5 ps against a 10 ps step; 20 ps keeps them within 0.5 ps.
+* A 50 ps step moved edges by 2 to 3.5 ps against a 10 ps step, so the step is held to 20 ps.
 tran 10p $&stop 0 20p
 set wr_singlescale
 set wr_vecnames

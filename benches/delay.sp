@@ -39,7 +39,7 @@ cslow20 x_slow20 0 20f
 
 .control
 * Run one rising and one falling edge, stopping short of the next rising edge.
-* A 50 ps step moved edges by up to 4 ps against a 10 ps step; 20 ps keeps them within 0.5 ps.
+* A 50 ps step moved edges by up to 4 ps against a 10 ps step, and 20 ps by up to 0.6 ps.
 tran 10p 20.9n 0 20p
 set wr_singlescale
 set wr_vecnames

@@ -32,7 +32,7 @@ cslew2500 x_slew2500 0 20f
 
 .control
 * Run one rising and one falling edge, stopping short of the next rising edge.
-* A 50 ps step moved edges by up to 4 ps against a 10 ps step; 20 ps keeps them within 0.5 ps.
+* Hold the step to 20 ps, as in the delay bench.
 tran 10p 20.9n 0 20p
 set wr_singlescale
 set wr_vecnames
