@@ -210,19 +210,12 @@ def test_measure_without_gates():
 
 # evaluate and report
 
-def test_missing_vector_of_one_variant():
-    print("evaluate a run that lacks x_slow20")
+@pytest.mark.parametrize("vector", ["v(x_slow20)", "v(xdrive20.an)"])
+def test_missing_vector_of_one_variant(vector):
+    print(f"evaluate a run that lacks {vector}")
     waves = delay_waves()
-    del waves["v(x_slow20)"]
-    with pytest.raises(wf.BenchError, match=r"no vector v\(x_slow20\)"):
-        delay.evaluate(waves, VDD, VDDH)
-
-
-def test_missing_gate_of_one_variant():
-    print("evaluate a run that lacks the AN gate of drive20")
-    waves = delay_waves()
-    del waves["v(xdrive20.an)"]
-    with pytest.raises(wf.BenchError, match=r"no vector v\(xdrive20.an\)"):
+    del waves[vector]
+    with pytest.raises(wf.BenchError, match=f"no vector {re.escape(vector)}"):
         delay.evaluate(waves, VDD, VDDH)
 
 

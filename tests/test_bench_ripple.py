@@ -205,12 +205,15 @@ def test_edges_over_half_the_period_fail(tmp_path):
         evaluate(path)
 
 
-def test_missing_file_fails(tmp_path, monkeypatch, capsys):
-    print("ripple: no waveform file")
-    code, output = run_main(monkeypatch, capsys, tmp_path)
+def assert_failed(code, output, reason):
     assert code == 1
     assert output.out == ""
-    assert "no waveform file" in output.err
+    assert reason in output.err
+
+
+def test_missing_file_fails(tmp_path, monkeypatch, capsys):
+    print("ripple: no waveform file")
+    assert_failed(*run_main(monkeypatch, capsys, tmp_path), "no waveform file")
 
 
 def test_garbled_line_fails(tmp_path, monkeypatch, capsys):
@@ -219,10 +222,7 @@ def test_garbled_line_fails(tmp_path, monkeypatch, capsys):
     lines = path.read_text().splitlines()
     lines[len(lines) // 2] = lines[len(lines) // 2].replace("e-", "x-", 1)
     path.write_text("\n".join(lines) + "\n")
-    code, output = run_main(monkeypatch, capsys, tmp_path)
-    assert code == 1
-    assert output.out == ""
-    assert "unparsed value" in output.err
+    assert_failed(*run_main(monkeypatch, capsys, tmp_path), "unparsed value")
 
 
 def test_missing_environment_fails(tmp_path, monkeypatch, capsys):
