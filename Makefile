@@ -54,6 +54,14 @@ views: lef netlists
 prelayout:
 	$(PYTHON) -m spshift.prelayout
 
+# Ten-point study of the current-mode candidates, every registered one unless CANDIDATES lists some
+STUDY_WORKERS ?= $(shell n=$$(nproc); echo $$(( n < 8 ? n : 8 )))
+STUDY_DRAW ?= cm_fixed
+
+.PHONY: study
+study:
+	$(PYTHON) -m spshift.studies.study --workers $(STUDY_WORKERS) --draw $(STUDY_DRAW) $(if $(CANDIDATES),--candidates $(CANDIDATES))
+
 template-check: gds
 	@for cell in $(CELLS); do \
 	  $(PYTHON) -m spshift.checks.template_check --gds build/gds/$$cell.gds --lef lef/$$cell.lef $$cell || exit 1; \

@@ -1,0 +1,23 @@
+study_dut loss of VDD while X is high
+.include point.inc
+.include cell.spice
+
+* A and EN follow VDD, so X is high until VDD falls
+vvdd vdd 0 pwl(0 {vdd} {loss_start} {vdd} {loss_start+ramp} 0)
+vvddh vddh 0 {vddh}
+vvss vss 0 0
+ea a 0 vdd 0 1
+een en 0 vdd 0 1
+xdut a en x vdd vddh vss study_dut
+cx x 0 5f
+
+.control
+tran $&max_step $&stop 0 $&max_step
+let end_time = time[length(time)-1]
+echo "RESULT stop_time $&stop"
+echo "RESULT end_time $&end_time"
+set wr_singlescale
+set wr_vecnames
+wrdata sequence.txt v(x) v(vdd) v(vddh)
+.endc
+.end

@@ -1,0 +1,542 @@
+"""Ten-point study of the current-mode candidates"""
+
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from spshift import prelayout
+from spshift.benches import clock
+from spshift.benches import waveform as wf
+from spshift.studies import candidates as registry
+from spshift.studies import draw, study
+from spshift.studies.candidates import SetupError, StudyError
+
+CASES = Path(__file__).parent / "cases" / "study"
+BENCHES = Path(__file__).parent.parent / "benches" / "study"
+FIRST = registry.find("cm_first")
+SMALL = registry.Candidate("small", restoring=("inner", "inner"), drivers=("inner",))
+TT = study.POINTS[0]
+FIRST_NETLIST = (CASES / "cm_first.spice").read_text()
+SMALL_NETLIST = (CASES / "small.spice").read_text()
+LIMITS = study.read_limits()
+PS = 1e-12
+
+VDD = 1.2
+VDDH = 3.3
+STOP = 20.9e-9
+A_RISE = 1e-9
+A_FALL = 11e-9
+RAMP = 40e-12
+
+
+def job(kind, run, candidate=FIRST, text=FIRST_NETLIST, point=TT, **changes):
+    return study.Job(candidate, text, point, point.name, run, f"{run}.sp", kind, **changes)
+
+
+def write_wrdata(path, waves):
+    """Write waves as ngspice wrdata does with wr_singlescale and wr_vecnames."""
+    lines = ["".join(f" {name:<17}" for name in waves)]
+    for row in zip(*waves.values()):
+        lines.append(" ".join(f"{value: .10e}" for value in row) + " ")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def trapezoid(time, rise_at, fall_at, top):
+    corners = [(0.0, 0.0), (rise_at - RAMP / 2, 0.0), (rise_at + RAMP / 2, top),
+               (fall_at - RAMP / 2, top), (fall_at + RAMP / 2, 0.0), (STOP, 0.0)]
+    moment, value = zip(*corners)
+    return np.interp(time, moment, value)
+
+
+def delay_waves(delays=None, flat=()):
+    """Every vector that benches/study/delay.sp writes, for cells with the given (tpLH, tpHL) in ps."""
+    delays = delays or {}
+    time = np.linspace(0.0, STOP, 2091)
+    a = trapezoid(time, A_RISE, A_FALL, VDD)
+    waves = {"time": time}
+    instances = [(name, a_node, x_node, instance, VDDH) for name, a_node, x_node, instance in study.delay.VARIANTS]
+    instances += [(f"step_{name}", a_node, x_node, None, VDDH + offset)
+                  for name, a_node, x_node, offset in study.STEP_VARIANTS]
+    for name, a_node, x_node, instance, rail in instances:
+        tplh, tphl = delays.get(name, (400.0, 390.0))
+        waves[f"v({a_node})"] = a
+        waves[f"v({x_node})"] = (np.zeros_like(time) if name in flat
+                                 else trapezoid(time, A_RISE + tplh * PS, A_FALL + tphl * PS, rail))
+        if instance:
+            waves[f"v({instance}.ap)"] = a
+            waves[f"v({instance}.an)"] = VDD - a
+    waves["v(vddh)"] = np.full_like(time, VDDH)
+    for name, _, _, offset in study.STEP_VARIANTS:
+        waves[f"v(vddh_{name})"] = np.full_like(time, VDDH + offset)
+    return waves
+
+
+def measure_delay(tmp_path, **arguments):
+    write_wrdata(tmp_path / "delay.txt", delay_waves(**arguments))
+    return study.measure_delay(job("delay", "delay"), tmp_path, "")
+
+
+def clean_figures():
+    """Figures of one point that pass every check."""
+    figures = {}
+    for name in study.DELAY_VARIANTS:
+        figures.update({f"{name}_tplh": 400 * PS, f"{name}_tphl": 398 * PS, f"{name}_skew": 2 * PS})
+    figures.update(dcd_500=0.1, dcd_100=0.05, step_tplh_pp=1 * PS, step_tphl_pp=1 * PS, swing=1.3, ivddh=100e-6,
+                   pair_margin=0.1, tail_margin=0.1, cascode_margin=0.1, thin_max=1.2, vdd_off_thin_max=0.1,
+                   enable_x_share_a0=0.01, enable_x_share_a1=0.01, disabled_ivddh=1e-6, disabled_thick_max=3.0)
+    for run, _ in study.SEQUENCES:
+        figures[f"{run}_x_share"] = 0.01
+    return figures
+
+
+def failing(figures):
+    return [item["figure"] for item in study.judge_point(figures, LIMITS) if not item["pass"]]
+
+
+# limits
+
+# figure, row or constant floor or ceiling, check name, signs tried
+LIMIT_CASES = [
+    ("drive5_tplh", "cm_x1_tplh", "drive5 tpLH", (1,)),
+    ("slow20_tphl", "cm_x1_tphl", "slow20 tpHL", (1,)),
+    ("fast5_skew", "cm_x1_mismatch", "fast5 |tpLH - tpHL|", (1, -1)),
+    ("dcd_500", "cm_x1_dcd_500", "distortion 500 MHz", (1, -1)),
+    ("dcd_100", "cm_x1_dcd_100", "distortion 100 MHz", (1, -1)),
+    ("step_tplh_pp", "cm_x1_ripple_tplh", "tpLH change over VDDH +-0.1 V", (1,)),
+    ("step_tphl_pp", "cm_x1_ripple_tphl", "tpHL change over VDDH +-0.1 V", (1,)),
+    ("swing", "cm_x1_swing", "swing", (1,)),
+    ("ivddh", "cm_x1_static_vddh_ff", "static VDDH current", (1,)),
+    ("disabled_ivddh", "cm_x1_static_vddh_ff", "static VDDH current, EN low", (1,)),
+    ("vdd_ramp_1u_x_share", "cm_x1_sequencing", "X, VDD ramp, 1 us", (1,)),
+    ("vddh_ramp_100u_x_share", "cm_x1_sequencing", "X, VDDH ramp, 100 us, VDD off", (1,)),
+    ("vdd_loss_x_share", "cm_x1_sequencing", "X, VDD lost from X = 1", (1,)),
+    ("enable_x_share_a1", "cm_x1_sequencing", "X after EN falls, A high", (1,)),
+    ("thin_max", "cm_x1_thin_vdd_off", "thin-oxide terminal voltage", (1,)),
+    ("vdd_off_thin_max", "cm_x1_thin_vdd_off", "thin-oxide terminal voltage, VDD off", (1,)),
+    ("pair_margin", ("min", study.SATURATION_FLOOR), "pair VDS - vdss", (1,)),
+    ("tail_margin", ("min", study.SATURATION_FLOOR), "tail VDS - vdss", (1,)),
+    ("cascode_margin", ("min", study.SATURATION_FLOOR), "cascode VDS - vdss", (1,)),
+    ("disabled_thick_max", ("max", study.THICK_OXIDE_RATING), "thick-oxide terminal voltage, EN low", (1,)),
+]
+
+
+def limit_value(row):
+    """(sense, bound in SI units) of a row or constant."""
+    if isinstance(row, tuple):
+        return row
+    limit = LIMITS[row]
+    return limit.sense, limit.value / study.in_unit(limit, 1.0)
+
+
+@pytest.mark.parametrize("key, row, name, signs", LIMIT_CASES, ids=[case[0] for case in LIMIT_CASES])
+@pytest.mark.parametrize("side", ["inside", "past"])
+def test_just_past_each_limit(key, row, name, signs, side):
+    sense, bound = limit_value(row)
+    print(f"judge {key} just {side} its {sense} of {bound:g}")
+    nudge = abs(bound) * 1e-6 if bound else 1e-9
+    outward = 1 if sense == "max" else -1
+    for sign in signs:
+        figures = clean_figures()
+        figures[key] = sign * (bound + (nudge if side == "past" else -nudge) * outward)
+        assert failing(figures) == ([name] if side == "past" else [])
+
+
+def test_clean_point_passes_every_check():
+    print("judge a point whose figures pass every check")
+    checks = study.judge_point(clean_figures(), LIMITS)
+    assert all(item["pass"] for item in checks)
+    assert len(checks) == 39
+
+
+@pytest.mark.parametrize("side, passes", [("inside", True), ("past", False)])
+def test_grid_just_past_its_limit(side, passes):
+    bound = LIMITS["cm_x1_thin_vdd_off"].value
+    value = bound * (1 + (1e-6 if side == "past" else -1e-6))
+    print(f"judge a grid maximum of {value} V")
+    assert study.judge_grid({"value": value}, LIMITS)[0]["pass"] == passes
+
+
+def test_missing_limit_row(tmp_path):
+    print("read a limits file that lacks cm_x1_swing")
+    text = (study.LIMITS).read_text()
+    text = re.sub(r'\[\[spec\]\]\nname = "cm_x1_swing"\n(.+\n)+?\n', "", text)
+    assert 'name = "cm_x1_swing"' not in text
+    (tmp_path / "limits.toml").write_text(text)
+    with pytest.raises(SetupError, match="0 rows named cm_x1_swing"):
+        study.read_limits(tmp_path / "limits.toml")
+
+
+def test_limit_row_without_bound(tmp_path):
+    print("read a limits file whose swing row has no bound")
+    text = study.LIMITS.read_text().replace("min = 1.05\nunit = \"V\"\nabout = \"load1 and load2, high",
+                                            "unit = \"V\"\nabout = \"load1 and load2, high")
+    (tmp_path / "limits.toml").write_text(text)
+    with pytest.raises(SetupError, match="cm_x1_swing needs one of min or max"):
+        study.read_limits(tmp_path / "limits.toml")
+
+
+# delays
+
+@pytest.mark.parametrize("tplh, tphl", [(420.0, 380.0), (380.0, 420.0)], ids=["tplh_larger", "tphl_larger"])
+def test_rise_and_fall_apart(tmp_path, tplh, tphl):
+    print(f"measure drive5 with tpLH {tplh} ps and tpHL {tphl} ps")
+    figures, errors = measure_delay(tmp_path, delays={"drive5": (tplh, tphl)})
+    assert errors == []
+    assert figures["drive5_tplh"] == pytest.approx(tplh * PS, abs=0.01 * PS)
+    assert figures["drive5_tphl"] == pytest.approx(tphl * PS, abs=0.01 * PS)
+    assert figures["drive5_skew"] == pytest.approx((tplh - tphl) * PS, abs=0.01 * PS)
+    assert failing(dict(clean_figures(), **figures)) == ["drive5 |tpLH - tpHL|"]
+
+
+def test_vddh_step_against_the_nominal_instance(tmp_path):
+    print("measure tpLH of 410 ps and 395 ps at VDDH -0.1 V and +0.1 V against 400 ps")
+    delays = {"drive20": (400.0, 390.0), "step_low": (410.0, 391.0), "step_high": (395.0, 392.0)}
+    figures, errors = measure_delay(tmp_path, delays=delays)
+    assert errors == []
+    assert figures["step_tplh_down"] == pytest.approx(10 * PS, abs=0.01 * PS)
+    assert figures["step_tplh_up"] == pytest.approx(-5 * PS, abs=0.01 * PS)
+    assert figures["step_tplh_pp"] == pytest.approx(15 * PS, abs=0.01 * PS)
+    assert figures["step_tphl_pp"] == pytest.approx(2 * PS, abs=0.01 * PS)
+    assert figures["overshoot"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("skews, worst", [((20.0, -30.0), -30.0), ((30.0, -20.0), 30.0)], ids=["negative", "positive"])
+def test_worst_skew_over_points(skews, worst):
+    print(f"pick the worst of skews {skews} ps over two points")
+    report = {"cm_first": {"points": {}, "checks": [], "errors": []}}
+    for point, skew in zip(study.POINTS[:2], skews):
+        figures = clean_figures()
+        figures["drive5_skew"] = skew * PS
+        report["cm_first"]["points"][point.name] = {"figures": figures, "checks": [], "errors": []}
+    key, value = study.worst_of({point: report["cm_first"]["points"][point]["figures"]["drive5_skew"]
+                                 for point in report["cm_first"]["points"]})
+    assert value == pytest.approx(worst * PS)
+    _, rows = study.summary_rows(report, study.POINTS[:2])
+    assert [row[4] for row in rows] == [f"{skew:+.0f}" for skew in skews]
+
+
+def test_output_never_toggles(tmp_path):
+    print("measure a delay run whose drive20 output stays low")
+    figures, errors = measure_delay(tmp_path, flat=("drive20",))
+    assert errors == ["drive20: x_drive20 never toggles"]
+    assert not any(key.startswith("drive20_") or key.startswith("step_tplh") for key in figures)
+    assert "drive5_tplh" in figures
+
+    # the figure is listed as not measured, never passed
+    merged = {"cm_first": {"tt": {"figures": figures, "errors": [f"delay: {error}" for error in errors]}}}
+    report = study.evaluate([FIRST], {"cm_first": FIRST_NETLIST}, merged, LIMITS, [TT])
+    checks = report["cm_first"]["points"]["tt"]["checks"]
+    assert not [item for item in checks if item["figure"].startswith("drive20")]
+    assert ["cm_first", "tt", "delay: drive20: x_drive20 never toggles"] in study.unmeasured(report)
+
+
+def test_delay_deck_writes_every_vector():
+    print("compare the wrdata line of benches/study/delay.sp with the vectors that measure_delay reads")
+    deck = (BENCHES / "delay.sp").read_text().splitlines()
+    line = next(line for line in deck if line.startswith("wrdata"))
+    _, file_name, *names = line.split()
+    assert file_name == "delay.txt"
+    assert sorted(names) == sorted(name for name in delay_waves() if name != "time")
+
+
+def test_clock_deck_counts():
+    print("compare the period counts of benches/study/clock.sp with spshift/benches/clock.py")
+    deck = (BENCHES / "clock.sp").read_text()
+    assert f".param settle_periods={clock.SETTLE_PERIODS} measured_periods={clock.MEASURED_PERIODS}" in deck
+
+
+# sequencing
+
+def test_share_below_the_vddh_floor_is_not_judged():
+    print("measure X of 0.3 V while VDDH stays below 0.5 V")
+    time = np.linspace(0, 1e-6, 101)
+    vddh = np.linspace(0, 0.45, 101)
+    x_max, share = study.output_share(time, np.full_like(time, 0.3), vddh)
+    assert x_max == pytest.approx(0.3)
+    assert share is None
+    figures = dict(clean_figures(), vddh_ramp_1u_x_share=share)
+    assert "X, VDDH ramp, 1 us, VDD off" not in [item["figure"] for item in study.judge_point(figures, LIMITS)]
+
+
+def test_share_above_the_vddh_floor():
+    print("measure X of 0.3 V with VDDH ramping to 3 V, judged from VDDH = 0.5 V")
+    time = np.linspace(0, 1e-6, 101)
+    vddh = np.linspace(0, 3.0, 101)
+    x_max, share = study.output_share(time, np.full_like(time, 0.3), vddh)
+    assert x_max == pytest.approx(0.3)
+    assert share == pytest.approx(0.3 / 0.51)
+    assert failing(dict(clean_figures(), vddh_ramp_1u_x_share=share)) == ["X, VDDH ramp, 1 us, VDD off"]
+
+
+def sequence_log(stop=3e-6, end=3e-6):
+    return f"RESULT stop_time {stop:g}\nRESULT end_time {end:g}\n"
+
+
+def ramp_waves(stop=3e-6):
+    time = np.linspace(0, stop, 301)
+    return {"time": time, "v(x)": np.full_like(time, 0.1), "v(vdd)": np.full_like(time, 1.2),
+            "v(vddh)": np.full_like(time, 3.3)}
+
+
+def test_sequence_run_clean(tmp_path):
+    print("measure a VDD ramp run that reached its stop time")
+    write_wrdata(tmp_path / "sequence.txt", ramp_waves())
+    figures, _ = study.measure_sequence(job("sequence", "vdd_ramp_1u"), tmp_path, sequence_log())
+    assert figures["vdd_ramp_1u_x_max"] == pytest.approx(0.1)
+    assert figures["vdd_ramp_1u_x_share"] == pytest.approx(0.1 / 3.3)
+
+
+@pytest.mark.parametrize("log, reason", [
+    (sequence_log(end=2e-6), "the run stopped at 2e-06 s"),
+    ("RESULT stop_time 3e-06\n", "missing results: end_time"),
+    ("RESULT stop_time 3e-06\nRESULT end_time 3e-06 s\n", "unparsed result line"),
+], ids=["stopped_early", "end_missing", "end_garbled"])
+def test_sequence_log_fails(tmp_path, log, reason):
+    print(f"measure a sequencing run where {reason}")
+    write_wrdata(tmp_path / "sequence.txt", ramp_waves())
+    with pytest.raises(study.MEASURE_ERRORS, match=reason):
+        study.measure_sequence(job("sequence", "vdd_ramp_1u"), tmp_path, log)
+
+
+@pytest.mark.parametrize("case, reason", [("missing.txt", "no waveform file"),
+                                          ("sequence_garbled.txt", "unparsed value")])
+def test_sequence_waveform_fails(tmp_path, case, reason):
+    print(f"measure a sequencing run from {case}")
+    if (CASES / case).is_file():
+        (tmp_path / "sequence.txt").write_text((CASES / case).read_text())
+    with pytest.raises(wf.BenchError, match=reason):
+        study.measure_sequence(job("sequence", "vdd_ramp_1u"), tmp_path, sequence_log())
+
+
+# operating points
+
+def test_op_log_figures():
+    print("measure the recorded op log of cm_first at tt")
+    figures, errors = study.measure_op(job("op", "op"), None, (CASES / "op_tt.log").read_text())
+    assert errors == []
+    assert figures["swing"] == pytest.approx(3.28143 - 1.87137, abs=1e-6)
+    assert figures["ivddh"] == pytest.approx(139.997e-6, rel=1e-4)
+    assert figures["ivddh_a0"] == pytest.approx(110.235e-6, rel=1e-4)
+    assert figures["pair_margin"] == pytest.approx(0.329445 - 0.261763, abs=1e-6)
+    assert figures["i0"] == pytest.approx(100.465e-6, rel=1e-4)
+    assert figures["thin_max"] == pytest.approx(1.2, abs=1e-6)
+    assert figures["thick_max"] == pytest.approx(3.3, abs=1e-6)
+
+
+@pytest.mark.parametrize("case", ["op_garbled.log", "op_missing.log"])
+def test_broken_op_log_fails(case):
+    print(f"measure {case}")
+    with pytest.raises(study.MEASURE_ERRORS):
+        study.measure_op(job("op", "op"), None, (CASES / case).read_text())
+
+
+def test_ngspice_error_line_fails():
+    print("check a log with an ngspice error line")
+    with pytest.raises(StudyError, match="no such vector"):
+        study.check_log("Doing analysis\nError: no such vector v(x)\n")
+
+
+# grid
+
+def grid_log(peak_at, peak=1.5, temperature_slip=None):
+    """A log of the grid deck for SMALL, with inner raised to peak at one grid point."""
+    lines = []
+    points = [(vdd, vddh, celsius, state) for vdd in study.GRID_VDD for vddh in study.GRID_VDDH
+              for celsius in study.GRID_TEMPS for state in study.GRID_STATES]
+    for index, (vdd, vddh, celsius, state) in enumerate(points):
+        analysed = celsius + 1 if index == temperature_slip else celsius
+        lines.append(f"Doing analysis at TEMP = {analysed:f} and TNOM = 27.000000")
+        lines.append(f"GRID {vdd:g} {vddh:g} {celsius:g} {state}")
+        level = vdd if state == "a1" else 0.0
+        inner = peak if index == peak_at else 0.5
+        lines += [f"a = {level:e}", f"vdd = {vdd:e}", f"vddh = {vddh:e}", "vss = 0.000000e+00",
+                  f"x = {vddh:e}", f"xdut.inner = {inner:e}"]
+    lines.append("GRID done")
+    return "\n".join(lines) + "\n", points
+
+
+@pytest.mark.parametrize("peak_at", [0, 79], ids=["first", "last"])
+def test_grid_worst_point(peak_at):
+    log, points = grid_log(peak_at)
+    print(f"measure a grid whose worst point is {points[peak_at]}")
+    figures, _ = study.measure_grid(job("grid", "ss", candidate=SMALL, text=SMALL_NETLIST), None, log)
+    vdd, vddh, celsius, state = points[peak_at]
+    level = vdd if state == "a1" else 0.0
+    worst = figures["grid"]
+    assert worst["value"] == pytest.approx(max(1.5, abs(1.5 - level)))
+    assert (worst["vdd"], worst["vddh"], worst["temp"], worst["state"]) == (vdd, vddh, celsius, state)
+    assert (worst["corner"], worst["device"]) == ("ss", "XM1")
+    assert worst["terminals"] == ("dg" if state == "a0" else "ds")
+
+
+def test_grid_temperature_must_change():
+    print("measure a grid whose tenth analysis ran at the wrong temperature")
+    log, _ = grid_log(0, temperature_slip=9)
+    with pytest.raises(StudyError, match="ran at"):
+        study.measure_grid(job("grid", "tt", candidate=SMALL, text=SMALL_NETLIST), None, log)
+
+
+def test_grid_log_cut_short():
+    print("measure a grid log without its end marker")
+    log, _ = grid_log(0)
+    with pytest.raises(StudyError, match="stops before its end"):
+        study.measure_grid(job("grid", "tt", candidate=SMALL, text=SMALL_NETLIST), None, log.replace("GRID done", ""))
+
+
+@pytest.mark.parametrize("order", [("ss", "ff"), ("ff", "ss")])
+def test_grid_worst_corner_either_order(order):
+    print(f"pick the worst grid corner from {order}")
+    corners = {"ss": {"value": 1.2, "corner": "ss"}, "ff": {"value": 1.4, "corner": "ff"}}
+    assert study.worst_grid([corners[name] for name in order])["corner"] == "ff"
+
+
+# resistors and netlists
+
+def test_rppd_length_and_area():
+    print("measure two rppd resistors, one with two bends and m=2")
+    found = study.resistors(SMALL_NETLIST, SMALL)
+    first, second = found["resistors"]
+    assert first["length"] == pytest.approx(6e-6)
+    assert first["drawn"] == pytest.approx(12e-6)
+    assert first["area"] == pytest.approx((6 + 2 * 0.86) * (1 + 0.18) * 2 * 1e-12)
+    assert second["length"] == pytest.approx(4e-6)
+    assert second["area"] == pytest.approx((4 + 2 * 0.86) * (0.5 + 0.18) * 1e-12)
+    assert found["drawn"] == pytest.approx(16e-6)
+    assert found["area"] == pytest.approx(first["area"] + second["area"])
+
+
+def test_study_copy():
+    print("copy cm_first for the decks with mismatch off on XM1 and a gate source on XM2")
+    text = registry.study_copy(FIRST, FIRST_NETLIST, mismatch_off=("XM1",), shifted=("XM2",))
+    lines = text.splitlines()
+    assert ".subckt study_dut A EN X VDD VDDH VSS" in lines
+    assert "XM1 drain1 ap tail VSS sg13_lv_nmos w=2u l=0.13u ng=2 m=1 mm_ok=0" in lines
+    assert "XM2 drain2 shift_xm2 tail VSS sg13_lv_nmos w=2u l=0.13u ng=2 m=1" in lines
+    assert "Vshift_xm2 shift_xm2 an 0" in lines
+    capacitors = [line for line in lines if line.startswith("Cwire_")]
+    assert capacitors == ["Cwire_load1 load1 VSS 5f", "Cwire_load2 load2 VSS 5f", "Cwire_mirror mirror VSS 3f",
+                          "Cwire_restore restore VSS 3f", "Cwire_drive2 drive2 VSS 3f"]
+    assert lines.index(capacitors[-1]) + 1 == lines.index(".ends")
+
+
+def test_registry_node_missing_from_netlist():
+    print("copy cm_first under a registry entry that names a node it lacks")
+    wrong = registry.Candidate("cm_first", restoring=("r", "rb"), drivers=("drive2",))
+    with pytest.raises(SetupError, match="has no node r"):
+        registry.study_copy(wrong, FIRST_NETLIST)
+
+
+def test_enable_pins_must_match():
+    print("copy cm_first under a registry entry with EN")
+    wrong = registry.Candidate("cm_first", restoring=("mirror", "restore"), drivers=("drive2",), enable=True)
+    with pytest.raises(SetupError, match="pins"):
+        registry.study_copy(wrong, FIRST_NETLIST)
+
+
+def test_missing_schematic(tmp_path, monkeypatch, capsys):
+    print("run the study on a registered candidate whose schematic is missing")
+    monkeypatch.setattr(registry, "SCHEMATICS", tmp_path)
+    with pytest.raises(SetupError, match="no schematic for cm_fixed"):
+        registry.check_schematics([registry.find("cm_fixed")])
+    assert study.main(["--candidates", "cm_first", "--no-draw", "--no-doc"]) == 1
+    assert "bench error: no schematic for cm_first" in capsys.readouterr().err
+
+
+# mismatch draw
+
+def fake_draw(samples=4, fail_seed=None, ratio=1.0):
+    """Draw jobs of cm_first with made-up results whose threshold sensitivities give the ratio asked for."""
+    jobs = draw.jobs(FIRST, FIRST_NETLIST, samples)
+    sigmas = {"sg13_lv_nmos": 0.004, "sg13_lv_pmos": 0.002, "sg13_hv_nmos": 0.007, "sg13_hv_pmos": 0.0045}
+    netlist = registry.parse(FIRST_NETLIST, "cm_first")
+    spread = {"all": 10 * PS, "sg13_hv_nmos": 8 * PS}
+    results = {}
+    for item in jobs:
+        if item.kind == "draw":
+            group = item.run.rsplit("_", 1)[0]
+            group = "all" if group == "repeat" else group
+            skew = 100 * PS + spread.get(group, 1 * PS) * (item.seed - (samples + 1) / 2)
+            results[item] = ({"figures": {}, "errors": ["x never toggles"]} if item.seed == fail_seed and group == "all"
+                             else {"figures": {"skew": skew}, "errors": []})
+    hv = netlist.of_models(("sg13_hv_nmos",))
+    draw_sigma = float(np.std([8 * PS * (seed - (samples + 1) / 2) for seed in range(1, samples + 1)], ddof=1))
+    for item in jobs:
+        if item.kind == "shift":
+            device = netlist.device(item.shifted[0])
+            if device.model == "sg13_hv_nmos":
+                # equal shares of the group's draw
+                share = ratio * draw_sigma / np.sqrt(len(hv)) / draw.threshold_sigma(device, sigmas)
+                half = share * draw.SHIFT
+                results[item] = {"figures": {"skew_up": -half, "skew_down": half}, "errors": []}
+            else:
+                results[item] = {"figures": {"skew_up": 0.0, "skew_down": 0.0}, "errors": []}
+    return jobs, results, sigmas
+
+
+def test_draw_failed_sample_is_counted():
+    print("summarize a draw of four samples whose second sample fails to switch")
+    jobs, results, sigmas = fake_draw(fail_seed=2)
+    found = draw.summarize(FIRST, FIRST_NETLIST, jobs, results, sigmas)
+    whole = found["groups"]["all"]
+    assert whole["samples"] == 4
+    assert [sample["seed"] for sample in whole["failed"]] == [2]
+    assert whole["failed"][0]["error"] == "x never toggles"
+    assert whole["mean"] == pytest.approx(100 * PS + 10 * PS * (1 + 3 + 4) / 3 - 25 * PS)
+    assert whole["worst"]["seed"] == 4
+    assert "1 of 4 samples failed" in draw.summary_text(found)
+
+
+@pytest.mark.parametrize("ratio, passes", [(1.0, True), (1.42, True), (1.44, False), (0.69, False)])
+def test_sensitivity_ratio_band(ratio, passes):
+    print(f"compare threshold sensitivities at {ratio} times the draw")
+    jobs, results, sigmas = fake_draw(ratio=ratio)
+    found = draw.summarize(FIRST, FIRST_NETLIST, jobs, results, sigmas)
+    assert found["comparison"]["group"] == "sg13_hv_nmos"
+    assert found["comparison"]["ratio"] == pytest.approx(ratio, rel=1e-6)
+    assert found["comparison"]["pass"] == passes
+
+
+def test_draw_seed_must_repeat():
+    print("summarize a draw whose repeat of seed 1 differs")
+    jobs, results, sigmas = fake_draw()
+    repeat = next(item for item in jobs if item.run == "repeat_001")
+    results[repeat] = {"figures": {"skew": 1e-9}, "errors": []}
+    with pytest.raises(SetupError, match="seed 1 gave"):
+        draw.summarize(FIRST, FIRST_NETLIST, jobs, results, sigmas)
+
+
+def test_kit_threshold_sigmas():
+    print("read delvto_mm from the kit's mismatch libraries")
+    sigmas = draw.threshold_sigmas()
+    assert set(sigmas) == set(registry.MOS_MODELS)
+    device = registry.parse(FIRST_NETLIST, "cm_first").device("XM1")
+    assert draw.threshold_sigma(device, {"sg13_lv_nmos": 0.004}) == pytest.approx(0.004 / np.sqrt(2 * 0.13))
+
+
+# one ngspice run
+
+def test_op_deck_runs(tmp_path):
+    print("run the op deck on cm_first at tt")
+    result = study.execute(job("op", "op", params=(("enable", TT.vdd),), build=tmp_path))
+    assert result["errors"] == []
+    figures = result["figures"]
+    assert 1.0 < figures["swing"] < 2.0
+    assert figures["pair_margin"] > 0
+    assert (tmp_path / "cm_first" / "tt" / "op" / "ngspice.log").is_file()
+
+
+# Mismatch groups
+
+@pytest.mark.parametrize("model, passes", [("cap_cmim", True), ("sg13_lv_nmosx", False)])
+def test_draw_groups_take_undrawn_capacitors_only(model, passes):
+    text = (".subckt small A X VDD VDDH VSS\n"
+            "XM1 X A VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1\n"
+            f"XC1 X VSS {model} w=5u l=5u m=1\n.ends\n")
+    netlist = registry.parse(text, "small")
+    if passes:
+        assert draw.groups_of(netlist) == ["sg13_lv_nmos"]
+    else:
+        with pytest.raises(SetupError, match="XC1"):
+            draw.groups_of(netlist)

@@ -13,7 +13,7 @@ Every other cell of the plan is listed in `signoff/pending` until it is built. T
 
 ## Setting up
 
-The project needs the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2` and these tools on `PATH`: KLayout, xschem 3.4, Magic, Netgen, ngspice, GNU Make, Python 3.10 or newer with NumPy and the klayout module, and `signoff`, the sign-off command of this machine. Install the Python package with its test dependencies into a virtual environment inside the clone, as CI does, so that nothing outside the clone changes:
+The project needs the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2` and these tools on `PATH`: KLayout, xschem 3.4, Magic, Netgen, ngspice, GNU Make, Python 3.11 or newer with NumPy and the klayout module, and `signoff`, the sign-off command of this machine. Install the Python package with its test dependencies into a virtual environment inside the clone, as CI does, so that nothing outside the clone changes:
 
     python3 -m venv --system-site-packages .venv
     . .venv/bin/activate
@@ -26,7 +26,7 @@ Then two commands do all the work:
 | `make` | writes the schematic netlists with xschem, draws every cell with KLayout, writes the LEF views and extracts every cell with `signoff extract` |
 | `make check` | runs the unit tests and the template check, then `signoff run signoff/spshift.toml` on what `make` built, then the hand checks |
 
-Only a `signoff run` whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints on every run. `make check` ends with `make handcheck`, which compares the delay, clock and ripple figures of the signoff run at tt with second simulations (the decks in `benches/handcheck/`). `make views` copies the rebuilt LEF and netlists over the committed ones after a change, `make prelayout` runs the pre-layout bench of the current-mode shifter, and `make datasheet` runs the delay, slew, clock and ripple benches on the schematic netlists and writes the extracted and pre-layout figures of the last `make check` into `doc/datasheet.md`.
+Only a `signoff run` whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints on every run. `make check` ends with `make handcheck`, which compares the delay, clock and ripple figures of the signoff run at tt with second simulations (the decks in `benches/handcheck/`). `make views` copies the rebuilt LEF and netlists over the committed ones after a change, `make prelayout` runs the pre-layout bench of the current-mode shifter, `make study` runs the candidates of its second design at ten points (below), and `make datasheet` runs the delay, slew, clock and ripple benches on the schematic netlists and writes the extracted and pre-layout figures of the last `make check` into `doc/datasheet.md`.
 
 ## Benches
 
@@ -40,16 +40,28 @@ signoff runs these ngspice benches on the netlists that `signoff extract` writes
 | ripple | `benches/ripple.sp` | peak-to-peak tpLH and tpHL under a 100 mV, 10 MHz sine on VDDH |
 | tap | `benches/tap.sp` | supply current through sp_tap_dh |
 
+## Study of the second design
+
+`make study` runs every candidate schematic under `xschem/study/` through the same ngspice benches at ten points (the eight headroom points of the plan, sf and fs), adds a mismatch draw of one candidate, and writes the side-by-side tables into `doc/second_design.md`. It takes about 20 minutes on eight cores and is not part of `make check`, whose unit tests cover the study's measurements. `make study CANDIDATES="cm_first cm_feasible"` runs the listed candidates only, and `STUDY_DRAW=NAME` picks the candidate of the draw.
+
+| Candidate | Design |
+|---|---|
+| cm_first | the first design, the drawn `sp_lsup_cm_x1`, kept so that its figures stay reproducible |
+| cm_feasible | the feasibility candidate of the plan's section on the second design |
+| cm_fixed | the feasibility candidate with the findings R17 to R22 of its review fixed |
+| cm_fixed_en | the enable variant of cm_fixed, which becomes `sp_lsup_en_x1` |
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | schematics, the source of every cell |
+| `xschem/` | schematics, the source of every cell, and the study candidates in `xschem/study/` |
 | `netlists/` | netlists written by xschem from the schematics (generated, committed) |
 | `spshift/layout/` | KLayout Python scripts that draw the cells |
 | `spshift/views/` | the LEF writer |
 | `spshift/benches/` | post-processing of the signoff benches, the hand checks and the datasheet tables |
 | `spshift/checks/` | the project's own checks |
+| `spshift/studies/` | the ten-point study of the current-mode candidates and its mismatch draw |
 | `lef/`, `verilog/` | committed views |
 | `benches/` | ngspice testbenches |
 | `signoff/` | the sign-off configuration, its limits and the pending list |
