@@ -101,10 +101,10 @@ Findings of the first review
      - The benches have 10 minutes of their own.
      - The CI time of each landing is recorded in its closing note.
 
-Edge matching against input slew
---------------------------------
+Findings on the feasibility candidate of the second design
+----------------------------------------------------------
 
-This finding comes from the review of the second design's feasibility candidate. It is kept here because the extracted benches now measure it on the drawn cell. The other findings of that review go with the second design.
+The plan's second design of the restoring stage starts from a feasibility candidate, and its review found R17 to R22. The study of the second design (``make study``, the document "Second design of the current-mode restoring stage") runs three candidates at ten points on the schematic netlists: the first design (cm_first), the feasibility candidate rebuilt from the plan's table (cm_feasible) and the candidate with these findings fixed (cm_fixed, with its enable variant cm_fixed_en). The figures below come from the run of ``make study`` that the study section of that document names (commit 74e4c7e). None of this is drawn yet, so the rows of the drawn cell keep their own coverage.
 
 .. list-table::
    :header-rows: 1
@@ -115,11 +115,36 @@ This finding comes from the review of the second design's feasibility candidate.
      - Severity
      - Fix
      - Covered by
+   * - R17
+     - The candidate built as the enable cell keeps X at VDDH for 1 us after EN falls with A high, because its park senses VDD only, and with the bias stopped a restoring node floats to 3.35 V.
+     - serious
+     - In cm_fixed_en the park detector has an EN switch in series (MDETEN), so EN low parks the restoring nodes as VDD off does. EN low also forces AP and AN low (MAPOFF, MANOFF with the series MAPEN, MANEN) and stops the bias branch (MBIASEN, MBIASOFF).
+     - The study's enable runs at ten points, EN falling with A low and with A high: X is 0.000 V in every case, the VDDH current with EN low is 1.2 uA to 2.7 uA, and no settled node lies above VDDH. The enable cell itself is not built yet (pending).
    * - R18
      - A driven by an ideal ramp at tt gives tpLH - tpHL of +12.9 ps at a 20 ps slew, -69 ps at 516 ps and -224 ps at 2.5 ns, the kit's maximum transition, because the two edges are detected by input gates with different thresholds.
      - serious
-     - The input stage must detect both edges at one threshold and make AP and AN through matched paths after it. This is part of the second design and is not in the drawn cell.
-     - The delay bench of ``signoff run`` drives A with ideal ramps of 20 ps and 200 ps (20% to 80%) as well as the standard driver, at tt, ss, ss_cold_hv, sf and fs (rows ``cm_x1_mismatch`` and ``cm_x1_mismatch_cold``). The slew bench sweeps 20 ps to 2.5 ns at every corner (stretch row ``cm_x1_mismatch_slew``), and the datasheet tabulates it.
+     - cm_fixed detects both edges with one sensing gate whose threshold a replica loop holds at VDD/2 (a replica unit compared with a half-supply reference of two PMOS diodes by a two-stage error amplifier, which trims the sensing gate and the buffer after it), then splits AP and AN through an inverter and a pass gate. The drawn cell still has the first input stage.
+     - The study's delay runs: tpLH - tpHL of cm_fixed with 20 ps and with 200 ps ramps differs by at most 7.0 ps at any point (cm_feasible 20.7 ps), but the mismatch still moves with the point, to 17.2 ps at ss_hot with the standard driver (limit 10 ps), so this stays open (pending). On the drawn cell, the delay bench of ``signoff run`` drives A with ideal ramps of 20 ps and 200 ps as well as the standard driver at tt, ss, ss_cold_hv, sf and fs, and the slew bench sweeps 20 ps to 2.5 ns (stretch row ``cm_x1_mismatch_slew``).
+   * - R19
+     - At ss, 40 C, VDD 1.32 V and VDDH 3.3 V with A high, the drain of the off thin-oxide switch under a restoring cascode settles at 1.678 V against 1.65 V, between the eight headroom points.
+     - serious
+     - cm_fixed bleeds the sources of both restoring cascodes with thin-oxide mirror legs of the bias (MRSBLEED1, MRSBLEED2, 0.3/2 um).
+     - The study's settled grid over tt, ss, ff, sf and fs, both VDD and both VDDH limits and -40 C to 125 C: cm_feasible reaches 1.678 V at exactly the failing case, and cm_fixed 1.320 V. The headroom table after extraction is not written yet (pending).
+   * - R20
+     - Enlarging a load resistor 2, 4 and 1000 times cannot push the pair out of saturation, because the load's clamp diode takes the current.
+     - minor
+     - The clean design keeps its clamp. The planted load fault will enlarge the resistor and narrow the diode together, and its patch says why.
+     - The load fault comes with the headroom check it tests (pending). The study reports the pair, tail and cascode margins at ten points, down to 18 mV for the pair of cm_fixed at ff_low_hot.
+   * - R21
+     - With VDD off, X follows a VDDH ramp to 53% of VDDH (ff, 125 C, 1 us) and 39% (tt, 100 us), because below about 1 V the park has not flipped and both output devices are off.
+     - serious
+     - cm_fixed strengthens the detector (1/0.6 um instead of 0.3/0.6 um, pull-up 0.3/5 um instead of 0.3/20 um) and adds an NMOS on X (MPARKX) driven by the detector node, so X is pulled low as soon as the park flips.
+     - The study's VDDH ramps with VDD off: the largest X falls from 0.35 V to 0.51 V (cm_feasible) to 0.28 V to 0.34 V (cm_fixed), but X still reaches 33% to 44% of the instantaneous VDDH while VDDH is below about 1 V, where no device conducts and X follows the capacitive division between the output PMOS drain and VSS. Not met (pending).
+   * - R22
+     - The candidate holds 282 um of 0.5 um rppd, about 210 um2 folded, against a 350 um2 area row for the whole cell.
+     - serious
+     - cm_fixed shortens both loads from 8 x 15 um to 6 x 15 um and widens the pair-drain bleeds from 0.7/2 um to 0.93/2 um, so the idle load node stays near the PMOS threshold.
+     - The study's resistor table: 222 um and an estimated 154.5 um2 (cm_feasible 282 um and 195.3 um2). It costs static VDDH current (166.5 uA against 148.0 uA at ff_cold, limit 200 uA). The area row after layout is open (pending).
 
 Cases from the second review
 ----------------------------

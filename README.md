@@ -42,13 +42,13 @@ signoff runs these ngspice benches on the netlists that `signoff extract` writes
 
 ## Study of the second design
 
-`make study` runs every candidate schematic under `xschem/study/` through the same ngspice benches at ten points (the eight headroom points of the plan, sf and fs), adds a mismatch draw of one candidate, and writes the side-by-side tables into `doc/second_design.md`. It takes about 20 minutes on eight cores and is not part of `make check`, whose unit tests cover the study's measurements. `make study CANDIDATES="cm_first cm_feasible"` runs the listed candidates only, and `STUDY_DRAW=NAME` picks the candidate of the draw.
+`make study` runs every candidate schematic under `xschem/study/` through the same ngspice benches at ten points (the eight headroom points of the plan, sf and fs), adds a mismatch draw of one candidate, and writes the side-by-side tables into `doc/second_design.md`. The run that the study document names took 1431 s on eight workers. It is not part of `make check`, whose unit tests cover the study's measurements. `make study CANDIDATES="cm_first cm_feasible"` runs the listed candidates only, and `STUDY_DRAW=NAME` picks the candidate of the draw.
 
 | Candidate | Design |
 |---|---|
 | cm_first | the first design, the drawn `sp_lsup_cm_x1`, kept so that its figures stay reproducible |
 | cm_feasible | the feasibility candidate of the plan's section on the second design |
-| cm_fixed | the feasibility candidate with the findings R17 to R22 of its review fixed |
+| cm_fixed | the feasibility candidate with the findings R17 to R22 of its review addressed, R18 and R21 only in part |
 | cm_fixed_en | the enable variant of cm_fixed, which becomes `sp_lsup_en_x1` |
 
 ## Layout of the repository

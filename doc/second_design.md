@@ -1,7 +1,84 @@
 # Second design of the current-mode restoring stage
 
+The second design keeps the current-steering core of the first one (a thin-oxide pair with a mirrored tail, thick-oxide cascodes and rppd loads to VDDH) and replaces its restoring stage and its input stage. The candidate chosen for the study, cm_fixed, is the feasibility candidate of the plan with the findings R17 to R22 of its review addressed. R18 and R21 are fixed only in part, as described below. Its stages are listed below, with widths and lengths in um. You find the schematic in `xschem/study/cm_fixed.sch` and its enable variant in `xschem/study/cm_fixed_en.sch`. Every figure on this page comes from the run of `make study` that the generated section at the end names.
+
+| Stage | Devices | What it does |
+|---|---|---|
+| sensing gate | three lv units, each a two-high NMOS and PMOS stack plus a third path switched by the trim node | detects both edges of A at one threshold |
+| threshold loop | a replica unit with input tied to output, a half-supply reference of two lv PMOS diodes (0.3/5, the lower one in its own NWell), a two-stage error amplifier with a 5 x 5 MIM capacitor for compensation and a 2/2 MOS capacitor on the trim node | holds the threshold of the sensing gate and of the buffer after it at VDD/2 |
+| split and pair drivers | a trimmed buffer, an inverter (1.2/1.2) on one side and a pass gate (0.8 NMOS, 2 PMOS) on the other, then inverters with a strong pull-up (4.5) and a weak pull-down (2) | makes AP and AN, which overlap high |
+| bias, tail, pair | rppd 0.5 x 10.5 with 3 bends into an lv diode 1/0.5, tail 3/0.5, pair 2/0.13, pair-drain bleeds 0.93/2 | I0 of 60 uA to 120 uA over the ten points |
+| cascodes and VC | hv NMOS 7/0.6, VC one hv NMOS diode (2/0.6) above VDD fed from VDDH by an hv PMOS 0.3/12 | keeps the pair saturated |
+| loads | rppd 0.5 x 15 with 5 bends in parallel with a diode-connected hv PMOS 2.8/0.5 | swing of one PMOS VGS at about I0 |
+| kick capacitors | hv NMOS 4/1, gate on a load node, channel on the opposite drive | push each load node the right way on both edges |
+| restoring nodes | hv PMOS 8/0.5 mirroring each load diode, pulled down by an lv 2/0.13 switch on the opposite drive under an hv 3/0.6 cascode on VC, with its source bled (0.3/2), and cross-coupled hv keepers 0.3/0.6 | each node rises late and falls early |
+| supply-off park | hv detector of VDD (1/0.6) with an hv pull-up 0.3/5, its inverter, and an NMOS and a PMOS on the restoring nodes | holds X at 0 while VDD is off |
+| output | an hv inverter on each restoring node, a pass gate on the pull-up side that matches the second inverter on the pull-down side, hv PMOS 7.5/0.5 and NMOS 1.7/0.6 on X, and an hv NMOS 1/0.6 on X driven by the park | X is set by the two late edges only |
+
+## Candidates
+
+The study runs three candidates and the enable variant through the same benches. Each is an xschem schematic under `xschem/study/`.
+
+| Candidate | Design | Devices | rppd length (um) |
+|---|---|---|---|
+| cm_first | the first design, which is the drawn `sp_lsup_cm_x1`, kept so that its figures stay reproducible | 43 | 63 |
+| cm_feasible | the feasibility candidate of the plan's section "Second design of the restoring stage" | 53 | 282 |
+| cm_fixed | cm_feasible with R17 to R22 addressed | 101 | 222 |
+| cm_fixed_en | cm_fixed with its tail, bias and pair drivers gated by EN and its park driven by EN | 110 | 222 |
+
+The plan's table does not give every size of the feasibility candidate. cm_feasible takes its input inverter (1/2), its input pass gate (0.5/1), the inverters on the restoring nodes (NMOS 2/0.6, PMOS 2/0.5), the output pass gate (NMOS 1/0.6, PMOS 2/0.5), the pull-down inverter (NMOS 2/0.6, PMOS 4/0.5) and the park (detector 0.3/0.6, pull-up 0.3/20) as chosen here to balance the edges at tt, and puts the kick capacitors' gates on the load nodes. On the study's bench it comes close to the plan's delays, VDDH current and pair margin, but not to its matching at the slow points.
+
+| Figure | Plan's table | cm_feasible on the study's bench |
+|---|---|---|
+| tpLH / tpHL at tt, standard driver, 5 fF | 1030 / 1027 ps | 1003 / 997 ps |
+| tpLH / tpHL at ss_hot | 1557 / 1555 ps | 1568 / 1550 ps |
+| tpLH / tpHL at ff_cold | 706 / 706 ps | 659 / 660 ps |
+| tpLH - tpHL at ss_hot and ss_cold | +2.0 ps and +1.8 ps | +17.8 ps and +17.6 ps |
+| 500 MHz distortion at ss_hot | +0.59 % | +1.83 % |
+| VDDH current at tt | 104 uA | 105.6 uA |
+| least pair margin | 19 mV at ff_low_hot | 19 mV at ff_low_hot |
+
+The study's bench also reproduces two failing cases of the review. The thin-oxide switch under the restoring cascode of cm_feasible settles at 1.678 V at ss, 40 C, VDD 1.32 V and VDDH 3.3 V (R19), and X follows a 1 us VDDH ramp with VDD off to 48% of VDDH at ff_low_hot (R21).
+
+## Fixes of the review findings
+
+| Finding | Change in cm_fixed | Result in the study |
+|---|---|---|
+| R17, the enable variant does not clamp | the park detector of cm_fixed_en has an EN switch in series, and EN low also forces AP and AN low and stops the bias | X is 0.000 V after EN falls with A low and with A high at all ten points, and the cell draws 1.2 uA to 2.7 uA from VDDH with EN low |
+| R18, the edges match only for fast input edges | the sensing gate with its threshold held at VDD/2, followed by a matched split | tpLH - tpHL with 20 ps and with 200 ps ramps differs by at most 7.0 ps at any point (cm_feasible 20.7 ps), but it still moves with the point |
+| R19, a thin-oxide switch above its rating between the points | the sources of the restoring cascodes are bled by 0.3/2 mirror legs | the largest settled thin-oxide voltage over the whole grid is 1.320 V (cm_feasible 1.678 V) |
+| R20, the load fault cannot be planted by the resistor alone | none in the design, which keeps its clamp diode | the fault comes with the headroom check |
+| R21, X follows a VDDH ramp while VDD is off | a stronger detector and an NMOS on X driven by the park | the largest X falls from 0.35 V to 0.51 V to 0.28 V to 0.34 V, but X still reaches 33% to 44% of the instantaneous VDDH |
+| R22, the resistors take most of the area row | loads of 6 x 15 um instead of 8 x 15 um, with wider pair-drain bleeds | 222 um of rppd and about 155 um2 instead of 282 um and 195 um2 |
+
+R21 is fixed only in part. While VDDH is below about 1 V no transistor of the cell conducts enough to follow a ramp, so X sits at the capacitive division between the drain of the output PMOS, whose well is VDDH, and the rest of X. A park that acts earlier would need a device that conducts below the thick-oxide thresholds.
+
+The fixes cost delay, devices and current. cm_fixed takes about 130 ps longer than cm_feasible at tt (1135 ps against 1003 ps, standard driver, 5 fF), its input stage has 57 devices where cm_feasible has 12, and it draws 166.5 uA from VDDH at ff_cold against 148.0 uA, from the wider bleeds, the bled restoring cascodes and the stronger detector together. The MIM capacitor of the error amplifier needs Metal5 and TopMetal1 over the cell, where the block's PDN runs its straps, so the layout must replace it with a MOS capacitor.
+
+## Misses of cm_fixed before layout
+
+These specification rows are missed by cm_fixed on the study's bench. Each value is the worst over the ten points, drive variants and loads.
+
+| Row | Limit | cm_fixed | Where |
+|---|---|---|---|
+| tpLH, tpHL (`cm_x1_tplh`, `cm_x1_tphl`) | 500 ps | 1908 ps | ss_hot, 200 ps ramp, 20 fF |
+| rise/fall mismatch (`cm_x1_mismatch`) | 10 ps | 17.2 ps | ss_hot, standard driver, 5 fF |
+| distortion at 500 MHz (`cm_x1_dcd_500`) | 1 % | 2.09 % | ss_cold_hv |
+| distortion at 100 MHz (`cm_x1_dcd_100`) | 0.2 % | 0.25 % | ss_cold_hv |
+| supply-induced delay shift (`cm_x1_ripple_tplh`, `cm_x1_ripple_tphl`), here as VDDH steps of 0.1 V | 3 ps | 8.8 ps (tpLH), 6.1 ps (tpHL) | ff_low_hot |
+| swing (`cm_x1_swing`) | 1.05 V | 0.908 V | ff_cold |
+| sequencing (`cm_x1_sequencing`) | 10 % of VDDH | 44 % | ff_low_hot, VDDH ramp of 1 us with VDD off |
+
+It meets the static VDDH current (166.5 uA at ff_cold against 200 uA), the thin-oxide rating over the grid and with VDD off (1.320 V and 0.405 V against 1.65 V), and the saturation of the pair, tail and cascodes at all ten points (least margin 18 mV, at the pair at ff_low_hot). The swing row was written for the first design, whose restoring PMOS needed 1.05 V of gate drive. In the second design the swing is one PMOS VGS at about I0, so the row must be reconsidered with the design that is drawn, and its limit stays until then. X undershoots to -0.51 V (ff_cold) and overshoots VDDH by 0.35 V (ss_cold_hv) in the delay runs.
+
+## Mismatch
+
+The draw of cm_fixed gives a standard deviation of 14.4 ps for tpLH - tpHL at tt with the standard driver, about half the spread of its mismatch over the ten points (-14.3 ps to +17.2 ps). The thin-oxide NMOS devices alone give 12.0 ps. The largest single contributions come from the two pair-drain bleeds (5.1 ps each), which set the idle level of the load nodes and so the moment each mirror turns on, the NMOS of the trimmed buffer (4.9 ps), the restoring mirrors (2.7 ps each) and the pair (2.5 ps each). Matching area pays most in the bleeds and the trimmed buffer.
+
+## Study figures
+
 <!-- study figures: begin, written by python3 -m spshift.studies.study -->
-These figures were written by `python3 -m spshift.studies.study --workers 8 --draw cm_fixed` on commit f3199bd+. Each run has its own folder under `build/study/CANDIDATE/POINT/RUN/`, and every figure is also in `build/study/report.json`. You regenerate this section with `make study`, which runs every registered candidate, or with `make study CANDIDATES="cm_first cm_feasible"` for the listed ones. `STUDY_DRAW=NAME` picks the candidate of the mismatch draw, cm_fixed by default.
+These figures were written by `python3 -m spshift.studies.study --workers 8 --draw cm_fixed` on commit 74e4c7e. Each run has its own folder under `build/study/CANDIDATE/POINT/RUN/`, and every figure is also in `build/study/report.json`. You regenerate this section with `make study`, which runs every registered candidate, or with `make study CANDIDATES="cm_first cm_feasible"` for the listed ones. `STUDY_DRAW=NAME` picks the candidate of the mismatch draw, cm_fixed by default.
 
 ### Points
 
