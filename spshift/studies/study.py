@@ -177,16 +177,8 @@ def spice(value):
 
 
 def point_include(job):
-    point = job.point
-    lines = [
-        f".lib cornerMOSlv.lib {point.mos}",
-        f".lib cornerMOShv.lib {point.mos}",
-        f".lib cornerRES.lib {point.res}",
-        f".lib cornerCAP.lib {point.cap}",
-        f".temp {point.temp:g}",
-        f".param vdd={spice(point.vdd)} vddh={spice(point.vddh)}",
-    ]
-    lines += [f".param {key}={spice(value)}" for key, value in job.params]
+    extra = {key: spice(value) for key, value in job.params}
+    lines = [prelayout.point_include(job.point, extra).rstrip("\n")]
     lines += [f".csparam {key}={spice(value)}" for key, value in job.csparams]
     # A seed in .spiceinit does not reach the parameter parser of this ngspice, so the run's netlist sets it.
     if job.seed:
@@ -432,6 +424,16 @@ def run_end(log):
     return results["stop_time"]
 
 
+def read_to_end(folder, name, log):
+    """Waveforms of a run that must reach the stop time its log reports."""
+    stop = run_end(log)
+    waves = read_waves(folder, name)
+    last = wf.vector(waves, "time")[-1]
+    if last < stop * (1 - 1e-9):
+        raise StudyError(f"{name} ends at {last:.4g} s of {stop:.4g} s")
+    return waves
+
+
 def output_share(time_axis, x, vddh, start=0.0):
     """Largest X, and largest X over the instantaneous VDDH where VDDH is at least SEQUENCE_FLOOR (None where it never is)."""
     inside = time_axis >= start
@@ -445,11 +447,8 @@ def output_share(time_axis, x, vddh, start=0.0):
 
 def measure_sequence(job, folder, log):
     """X during a supply ramp or after VDD is lost."""
-    stop = run_end(log)
-    waves = read_waves(folder, "sequence.txt")
+    waves = read_to_end(folder, "sequence.txt", log)
     time_axis = wf.vector(waves, "time")
-    if time_axis[-1] < stop * (1 - 1e-9):
-        raise StudyError(f"sequence.txt ends at {time_axis[-1]:.4g} s of {stop:.4g} s")
     x = wf.vector(waves, "v(x)")
     vddh = wf.vector(waves, "v(vddh)")
     figures = {}
@@ -489,11 +488,8 @@ def measure_disabled(job, folder, log):
 
 def measure_enable(job, folder, log):
     """X from EN_WAIT after EN falls to the end, with A low (x0) and A high (x1)."""
-    stop = run_end(log)
-    waves = read_waves(folder, "enable.txt")
+    waves = read_to_end(folder, "enable.txt", log)
     time_axis = wf.vector(waves, "time")
-    if time_axis[-1] < stop * (1 - 1e-9):
-        raise StudyError(f"enable.txt ends at {time_axis[-1]:.4g} s of {stop:.4g} s")
     en = wf.vector(waves, "v(en)")
     if en[-1] > 0.1 * job.point.vdd:
         raise StudyError(f"EN is {en[-1]:.3f} V at the end, not low")
