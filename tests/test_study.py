@@ -540,3 +540,15 @@ def test_draw_groups_take_undrawn_capacitors_only(model, passes):
     else:
         with pytest.raises(SetupError, match="XC1"):
             draw.groups_of(netlist)
+
+
+@pytest.mark.parametrize("lv_sigma, hv_sigma, picked", [(12e-12, 2e-12, "sg13_lv_nmos"), (2e-12, 12e-12, "sg13_hv_nmos")])
+def test_comparison_takes_the_group_with_the_largest_draw(lv_sigma, hv_sigma, picked):
+    print(f"compare with lv {lv_sigma * 1e12:g} ps and hv {hv_sigma * 1e12:g} ps drawn")
+    groups = {"all": {"sigma": 13e-12}, "sg13_lv_nmos": {"sigma": lv_sigma},
+              "sg13_hv_nmos": {"sigma": hv_sigma}, "rppd": {"sigma": 30e-12}}
+    devices = [{"model": "sg13_lv_nmos", "contribution": lv_sigma},
+               {"model": "sg13_hv_nmos", "contribution": hv_sigma}]
+    found = draw.compare(groups, devices)
+    assert found["group"] == picked
+    assert found["ratio"] == pytest.approx(1.0)
