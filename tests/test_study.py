@@ -407,6 +407,27 @@ def test_rppd_length_and_area():
     assert found["area"] == pytest.approx(first["area"] + second["area"])
 
 
+def test_gate_area_by_oxide():
+    print("sum w l m of the thin-oxide and thick-oxide devices of the small netlist")
+    found = study.gate_area(SMALL_NETLIST, SMALL)
+    assert found["devices"] == 2
+    assert found["thin"] == pytest.approx(1e-6 * 0.13e-6)
+    assert found["thick"] == pytest.approx(2e-6 * 0.5e-6)
+
+
+def test_gate_area_counts_multipliers():
+    print("sum w l m of a thin-oxide device with m=3")
+    text = SMALL_NETLIST.replace("w=1u l=0.13u ng=1 m=1", "w=1u l=0.13u ng=1 m=3")
+    assert study.gate_area(text, SMALL)["thin"] == pytest.approx(3 * 1e-6 * 0.13e-6)
+
+
+def test_gate_area_garbled_width_fails():
+    print("sum w l m with a garbled width")
+    text = SMALL_NETLIST.replace("w=2u l=0.5u", "w=two l=0.5u")
+    with pytest.raises(StudyError):
+        study.gate_area(text, SMALL)
+
+
 def test_study_copy():
     print("copy cm_first for the decks with mismatch off on XM1 and a gate source on XM2")
     text = registry.study_copy(FIRST, FIRST_NETLIST, mismatch_off=("XM1",), shifted=("XM2",))
@@ -442,6 +463,12 @@ def test_missing_schematic(tmp_path, monkeypatch, capsys):
         registry.check_schematics([registry.find("cm_fixed")])
     assert study.main(["--candidates", "cm_first", "--no-draw", "--no-doc"]) == 1
     assert "bench error: no schematic for cm_first" in capsys.readouterr().err
+
+
+def test_unknown_draw_candidate(capsys):
+    print("run the study with a draw of a candidate that is not registered")
+    assert study.main(["--candidates", "cm_first", "--draw", "cm_fixed", "nokit", "--no-doc"]) == 1
+    assert "bench error: unknown draw: nokit" in capsys.readouterr().err
 
 
 # mismatch draw

@@ -60,12 +60,17 @@ class Candidate:
         return tuple(pin for pin in STUDY_PINS if pin != "EN")
 
 
-# Candidates, where cm_fixed and cm_fixed_en take the node names of cm_feasible until their schematics exist
+# Candidates
 CANDIDATES = (
     Candidate("cm_first", restoring=("mirror", "restore"), drivers=("drive2",)),
     Candidate("cm_feasible", restoring=("r", "rb"), drivers=("pug", "pdg")),
     Candidate("cm_fixed", restoring=("r", "rb"), drivers=("pug", "pdg")),
     Candidate("cm_fixed_en", restoring=("r", "rb"), drivers=("pug", "pdg"), enable=True),
+    Candidate("cm_ratio", restoring=("r", "rb"), drivers=("pug", "pdg")),
+    Candidate("cm_flat", restoring=("r", "rb"), drivers=("pug", "pdg")),
+    Candidate("cm_matched", restoring=("r", "rb"), drivers=("pug", "pdg")),
+    Candidate("cm_matched_ratio", restoring=("r", "rb"), drivers=("pug", "pdg")),
+    Candidate("cm_matched_ratio_en", restoring=("r", "rb"), drivers=("pug", "pdg"), enable=True),
 )
 
 

@@ -743,6 +743,17 @@ def resistors(text, candidate):
     return {"resistors": rows, "drawn": sum(row["drawn"] for row in rows), "area": sum(row["area"] for row in rows)}
 
 
+def gate_area(text, candidate):
+    """Device count and the sum of w l m of the thin-oxide and thick-oxide MOS devices."""
+    netlist = registry.parse(text, candidate.name)
+    areas = {}
+    for kind, models in (("thin", registry.THIN_OXIDE_MODELS), ("thick", registry.THICK_OXIDE_MODELS)):
+        areas[kind] = sum(device.number("w") * device.number("l") * device.number("m", 1.0)
+                          for device in netlist.of_models(models))
+    areas["devices"] = len(netlist.of_models(registry.MOS_MODELS))
+    return areas
+
+
 # points of one candidate
 
 def collect(jobs, results):
@@ -785,11 +796,13 @@ def evaluate(candidates, texts, merged, limits, points):
         if grid["figures"] and len([value for value in grid["figures"].values() if value]) != len(GRID_CORNERS):
             entry["grid_incomplete"] = True
 
-        # resistors
+        # resistors and gate area
         try:
             entry["rppd"] = resistors(texts[candidate.name], candidate)
+            entry["gate_area"] = gate_area(texts[candidate.name], candidate)
         except StudyError as error:
             entry["rppd"] = None
+            entry["gate_area"] = None
             entry["errors"].append({"point": "netlist", "error": str(error)})
         report[candidate.name] = entry
     return report
@@ -947,7 +960,7 @@ def git_commit():
     return commit + ("+" if dirty else "")
 
 
-def section(report, points, draw, command, commit):
+def section(report, points, draws, command, commit):
     """Body of the generated section of doc/second_design.md."""
     from spshift.studies import draw as drawing
 
@@ -957,7 +970,8 @@ def section(report, points, draw, command, commit):
              f"Each run has its own folder under `build/study/CANDIDATE/POINT/RUN/`, and every figure is also "
              f"in `build/study/report.json`. You regenerate this section with `make study`, which runs every "
              f"registered candidate, or with `make study CANDIDATES=\"cm_first cm_feasible\"` for the listed ones. "
-             f"`STUDY_DRAW=NAME` picks the candidate of the mismatch draw, {drawing.DEFAULT_CANDIDATE} by default."]
+             f"`STUDY_DRAW=\"NAME ...\"` lists the candidates of the mismatch draw, "
+             f"{' and '.join(drawing.DEFAULT_CANDIDATES)} by default."]
 
     # points
     parts.append("### Points\n\n" + markdown(
@@ -1023,6 +1037,20 @@ def section(report, points, draw, command, commit):
         f"(w + {RPPD_SPACING * 1e6:g} um) m, with the model's head length lhead and segment spacing ps.\n\n")
         + markdown(["Candidate", "Resistors (w/l)", "Drawn length (um)", "Estimated area (um2)"], resistor_rows))
 
+    # gate area
+    area_rows = []
+    for name in names:
+        found = report[name].get("gate_area")
+        if not found:
+            area_rows.append([name, "no value", "no value", "no value"])
+            continue
+        area_rows.append([name, str(found["devices"]), f"{found['thin'] * 1e12:.2f}", f"{found['thick'] * 1e12:.2f}"])
+    parts.append("### MOS gate area\n\n" + (
+        "The gate area is the sum of w l m over the devices of each oxide. It is not a layout area, but it "
+        "compares the cost of sizing between candidates.\n\n")
+        + markdown(["Candidate", "MOS devices", "Thin-oxide gate area (um2)", "Thick-oxide gate area (um2)"],
+                   area_rows))
+
     # grid
     grid_rows = []
     for name in names:
@@ -1037,8 +1065,8 @@ def section(report, points, draw, command, commit):
         ["Candidate", "Largest thin-oxide voltage (V)", "Corner", "VDD (V)", "VDDH (V)", "Temperature (C)",
          "Input", "Device and terminals"], grid_rows))
 
-    # mismatch draw
-    if draw:
+    # mismatch draws
+    for draw in draws:
         parts.append(drawing.section(draw))
 
     # misses
@@ -1085,7 +1113,8 @@ def main(argv=None):
     parser.add_argument("--candidates", nargs="+", help="candidates to run (default: every registered one)")
     parser.add_argument("--points", nargs="+", help="points to run (default: all ten)")
     parser.add_argument("--workers", type=int, default=3, help="parallel ngspice runs")
-    parser.add_argument("--draw", default=drawing.DEFAULT_CANDIDATE, help="candidate of the mismatch draw")
+    parser.add_argument("--draw", nargs="+", default=list(drawing.DEFAULT_CANDIDATES),
+                        help="candidates of the mismatch draw")
     parser.add_argument("--samples", type=int, default=drawing.SAMPLES, help="samples of the mismatch draw")
     parser.add_argument("--no-draw", action="store_true", help="skip the mismatch draw")
     parser.add_argument("--no-doc", action="store_true", help="leave doc/second_design.md alone")
@@ -1099,12 +1128,12 @@ def main(argv=None):
         limits = read_limits()
         candidates = select(arguments.candidates, registry.CANDIDATES, "candidates")
         points = select(arguments.points, POINTS, "points")
-        draw_candidate = None if arguments.no_draw else registry.find(arguments.draw)
-        registry.check_schematics(candidates + ([draw_candidate] if draw_candidate else []))
+        draw_candidates = [] if arguments.no_draw else select(arguments.draw, registry.CANDIDATES, "draw")
+        registry.check_schematics(candidates + draw_candidates)
         if arguments.workers < 1 or arguments.samples < 2:
             raise SetupError("--workers must be at least 1 and --samples at least 2")
         texts = {}
-        for candidate in candidates + ([draw_candidate] if draw_candidate else []):
+        for candidate in candidates + draw_candidates:
             if candidate.name not in texts:
                 texts[candidate.name] = registry.write_netlist(candidate)
                 registry.check_candidate(candidate, registry.parse(texts[candidate.name], candidate.name))
@@ -1120,46 +1149,49 @@ def main(argv=None):
         for point in points:
             jobs += point_jobs(candidate, texts[candidate.name], point)
         jobs += grid_jobs(candidate, texts[candidate.name])
-    draw_jobs = []
-    if draw_candidate:
-        try:
-            draw_jobs = drawing.jobs(draw_candidate, texts[draw_candidate.name], arguments.samples)
-        except (SetupError, StudyError) as error:
-            print(f"study: bench error: {error}", file=sys.stderr)
-            return 1
-    print(f"study: {len(jobs) + len(draw_jobs)} runs on {arguments.workers} workers", flush=True)
-    results = run_jobs(jobs + draw_jobs, arguments.workers)
+    draw_jobs = {}
+    try:
+        for candidate in draw_candidates:
+            draw_jobs[candidate.name] = drawing.jobs(candidate, texts[candidate.name], arguments.samples)
+    except (SetupError, StudyError) as error:
+        print(f"study: bench error: {error}", file=sys.stderr)
+        return 1
+    every_draw_job = [job for found in draw_jobs.values() for job in found]
+    print(f"study: {len(jobs) + len(every_draw_job)} runs on {arguments.workers} workers", flush=True)
+    results = run_jobs(jobs + every_draw_job, arguments.workers)
 
     # figures and checks
     report = evaluate(candidates, texts, collect(jobs, results), limits, points)
     bench_errors = []
-    draw = None
-    if draw_candidate:
+    draws = []
+    for candidate in draw_candidates:
         try:
-            draw = drawing.summarize(draw_candidate, texts[draw_candidate.name], draw_jobs, results)
+            draw = drawing.summarize(candidate, texts[candidate.name], draw_jobs[candidate.name], results)
         except (SetupError, StudyError) as error:
-            bench_errors.append(f"mismatch draw: {error}")
-        if draw and not draw["comparison"]["pass"]:
-            bench_errors.append(f"mismatch draw: {draw['comparison']['verdict']}")
+            bench_errors.append(f"mismatch draw of {candidate.name}: {error}")
+            continue
+        draws.append(draw)
+        if not draw["comparison"]["pass"]:
+            bench_errors.append(f"mismatch draw of {candidate.name}: {draw['comparison']['verdict']}")
 
     # report
     BUILD.mkdir(parents=True, exist_ok=True)
     document = {"command": command, "commit": commit, "points": [point.__dict__ for point in points],
-                "candidates": report, "draw": draw, "bench_errors": bench_errors,
+                "candidates": report, "draws": draws, "bench_errors": bench_errors,
                 "seconds": round(time.monotonic() - started, 1), "workers": arguments.workers}
     (BUILD / "report.json").write_text(json.dumps(document, indent=1, default=to_json) + "\n")
     header, rows = summary_rows(report, points)
     print(text_table(header, rows))
-    if draw:
+    for draw in draws:
         print(drawing.summary_text(draw))
     for row in misses(report):
         print(f"study: miss {' '.join(row)}")
     for row in unmeasured(report):
         print(f"study: not measured {' '.join(row)}")
     if not arguments.no_doc:
-        prelayout.replace_section(DOC, SECTION_BEGIN, SECTION_END, section(report, points, draw, command, commit))
+        prelayout.replace_section(DOC, SECTION_BEGIN, SECTION_END, section(report, points, draws, command, commit))
         print(f"study: wrote the study section of {DOC.relative_to(ROOT)}")
-    print(f"study: {len(jobs) + len(draw_jobs)} runs took {time.monotonic() - started:.0f} s on {arguments.workers} workers")
+    print(f"study: {len(jobs) + len(every_draw_job)} runs took {time.monotonic() - started:.0f} s on {arguments.workers} workers")
     for error in bench_errors:
         print(f"study: bench error: {error}", file=sys.stderr)
     return 1 if bench_errors else 0
