@@ -56,7 +56,7 @@ prelayout:
 
 # Ten-point study of the current-mode candidates, every registered one unless CANDIDATES lists some
 STUDY_WORKERS ?= $(shell n=$$(nproc); echo $$(( n < 8 ? n : 8 )))
-STUDY_DRAW ?= cm_fixed cm_matched_ratio
+STUDY_DRAW ?= cm_fixed cm_second
 
 .PHONY: study
 study:

@@ -71,6 +71,8 @@ CANDIDATES = (
     Candidate("cm_matched", restoring=("r", "rb"), drivers=("pug", "pdg")),
     Candidate("cm_matched_ratio", restoring=("r", "rb"), drivers=("pug", "pdg")),
     Candidate("cm_matched_ratio_en", restoring=("r", "rb"), drivers=("pug", "pdg"), enable=True),
+    Candidate("cm_second", restoring=("r", "rb"), drivers=("pug", "pdg")),
+    Candidate("cm_second_en", restoring=("r", "rb"), drivers=("pug", "pdg"), enable=True),
 )
 
 

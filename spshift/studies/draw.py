@@ -13,7 +13,7 @@ from spshift.studies import candidates as registry
 from spshift.studies import study
 from spshift.studies.candidates import SetupError, StudyError
 
-DEFAULT_CANDIDATES = ("cm_fixed", "cm_matched_ratio")
+DEFAULT_CANDIDATES = ("cm_fixed", "cm_second")
 SAMPLES = 100
 GROUPS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos", "rppd")
 

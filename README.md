@@ -42,14 +42,21 @@ signoff runs these ngspice benches on the netlists that `signoff extract` writes
 
 ## Study of the second design
 
-`make study` runs every candidate schematic under `xschem/study/` through the same ngspice benches at ten points (the eight headroom points of the plan, sf and fs), adds a mismatch draw of one candidate, and writes the side-by-side tables into `doc/second_design.md`. The run that the study document names took 1431 s on eight workers. It is not part of `make check`, whose unit tests cover the study's measurements. `make study CANDIDATES="cm_first cm_feasible"` runs the listed candidates only, and `STUDY_DRAW=NAME` picks the candidate of the draw.
+`make study` runs every candidate schematic under `xschem/study/` through the same ngspice benches at ten points (the eight headroom points of the plan, sf and fs), adds mismatch draws of cm_fixed and of the chosen design, and writes the side-by-side tables into `doc/second_design.md`. The run that the study document names took RUNTIME s on six workers. It is not part of `make check`, whose unit tests cover the study's measurements. `make study CANDIDATES="cm_first cm_feasible"` runs the listed candidates only, and `STUDY_DRAW="cm_fixed cm_ratio"` lists the candidates of the draws.
 
 | Candidate | Design |
 |---|---|
 | cm_first | the first design, the drawn `sp_lsup_cm_x1`, kept so that its figures stay reproducible |
 | cm_feasible | the feasibility candidate of the plan's section on the second design |
 | cm_fixed | the feasibility candidate with the findings R17 to R22 of its review addressed, R18 and R21 only in part |
-| cm_fixed_en | the enable variant of cm_fixed, which becomes `sp_lsup_en_x1` |
+| cm_fixed_en | the enable variant of cm_fixed |
+| cm_ratio | cm_fixed with a larger restoring mirror ratio and stronger restoring pull-downs |
+| cm_flat | cm_fixed with its bias resistor on VDDH, so that I0 spreads less from ss to ff |
+| cm_matched | cm_fixed with the pair-drain bleeds and the pair sized for a smaller mismatch draw |
+| cm_matched_ratio | cm_matched with smaller load diodes, the design given to the review of the choice |
+| cm_matched_ratio_en | the enable variant of cm_matched_ratio |
+| cm_second | cm_fixed with longer pair-drain bleeds and smaller load diodes, the chosen second design |
+| cm_second_en | the enable variant of cm_second, with VC pulled down while EN is low, which becomes `sp_lsup_en_x1` |
 
 ## Layout of the repository
 
