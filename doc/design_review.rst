@@ -104,7 +104,7 @@ Findings of the first review
 Findings on the feasibility candidate of the second design
 ----------------------------------------------------------
 
-The plan's second design of the restoring stage starts from a feasibility candidate, and its review found R17 to R22. The study of the second design (``make study``, the document "Second design of the current-mode restoring stage") runs three candidates at ten points on the schematic netlists: the first design (cm_first), the feasibility candidate rebuilt from the plan's table (cm_feasible) and the candidate with these findings fixed (cm_fixed, with its enable variant cm_fixed_en). The figures below come from the run of ``make study`` that the study section of that document names (commit 74e4c7e). None of this is drawn yet, so the rows of the drawn cell keep their own coverage.
+The plan's second design of the restoring stage starts from a feasibility candidate, and its review found R17 to R22. The study of the second design (``make study``, the document "Second design of the current-mode restoring stage") runs the candidates at ten points on the schematic netlists, among them the first design (cm_first), the feasibility candidate rebuilt from the plan's table (cm_feasible) and the candidate with these findings fixed (cm_fixed, with its enable variant cm_fixed_en). The figures below come from the run of ``make study`` that the study section of that document names (commit fbbddc6), which gives the same figures for these candidates as the first run at commit 74e4c7e. None of this is drawn yet, so the rows of the drawn cell keep their own coverage.
 
 .. list-table::
    :header-rows: 1
@@ -145,6 +145,171 @@ The plan's second design of the restoring stage starts from a feasibility candid
      - serious
      - cm_fixed shortens both loads from 8 x 15 um to 6 x 15 um and widens the pair-drain bleeds from 0.7/2 um to 0.93/2 um, so the idle load node stays near the PMOS threshold.
      - The study's resistor table: 222 um and an estimated 154.5 um2 (cm_feasible 282 um and 195.3 um2). It costs static VDDH current (166.5 uA against 148.0 uA at ff_cold, limit 200 uA). The area row after layout is open (pending).
+
+The chosen second design
+------------------------
+
+The study of the second design ran variants of cm_fixed aimed at the delay and at the mismatch draw, and chose cm_second (cm_fixed with pair-drain bleeds of 1.6/4 um instead of 0.93/2 um and load diodes of 2.4 um instead of 2.8 um) with its enable variant cm_second_en. The design first put forward, cm_matched_ratio (pair 4/0.26 um, bleeds 1.86/4 um, load diodes 2 um) with cm_matched_ratio_en, was given to a reviewer who had no part in it, together with the datasheet and the plan's section on the current-mode up-shifter, and who worked cases through it with pre-layout ngspice runs. Its first finding changed the choice. The rows below name the plan's design findings D1 to D6, the second round R10 to R14, the feasibility review R17 to R22 and the findings of this review (V1 to V13), each with what cm_second does about it and the run that covers it. The study figures come from the run of ``make study`` that the document "Second design of the current-mode restoring stage" names in its study section (commit fbbddc6). Review figures marked "review deck" come from the reviewer's ngspice decks, repeated on cm_second or cm_second_en outside the study. Nothing here is drawn yet, so none of it is an extracted figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix in cm_second
+     - Covered by
+   * - D1
+     - A thick-oxide PMOS whose gate swings by the load swing conducts little, so a node after the load nodes charged by a static bias takes 200 ps to 500 ps, and a mirror path on one edge only skews the edges by 450 ps to 1050 ps.
+     - serious
+     - No node after the load nodes is charged by a static bias. Each restoring node rises on its mirror's current, which flows only while its load node is pulled down, and both halves have the same path. Only the restoring-cascode bleeds of R19 draw a static current, about 2 uA each (a 0.3/2 um leg on the 1/0.5 um bias diode).
+     - The study's delay runs at ten points: both edges of cm_second take the same path, and cm_second takes 1127 ps and 1121 ps at tt with the standard driver into 5 fF. The delay rows stay missed (see below).
+   * - D2
+     - A plain upside-down latch fights its own pull-ups.
+     - serious
+     - There is no latch. The restoring nodes are pulled down by switches on the pair's own drives under cascodes, and their cross-coupled keepers are 0.3/0.6 um. The park acts only while VDD is absent.
+     - The study's delay and clock runs at ten points.
+   * - D3
+     - Each latch node has one early and one late edge, so no static stage can time X from both early edges.
+     - serious
+     - X is timed by the two late (rising) edges of the restoring nodes, which are mirror images. The final stage is single-ended: a pass gate on the pull-up side matches the second inverter on the pull-down side.
+     - The study's mismatch at sf and fs (cm_second: +1.4 ps to +13.0 ps at sf and -10.6 ps to +1.0 ps at fs over the drives and loads). The match of pass gate and inverter moves with layout and is tuned again after extraction (pending).
+   * - D4
+     - The swing's ceiling is the cascode's saturation at ff, 1.32 V and VDDH 3.0 V, and the swing grew 1.5 times from ss to ff.
+     - serious
+     - The swing is one PMOS VGS at about I0, so it follows the PMOS threshold instead of I0 RL. VC and the swing are set together, and the 2.4 um diodes of cm_second keep the cascode saturated where 2 um diodes did not (V1).
+     - The study's saturation margins at ten points (least 15 mV at the pair and 67 mV at the cascode, both at ff_low_hot). The swing row is missed (cm_second 0.936 V at ss_cold_hv against 1.05 V).
+   * - D5
+     - The load node is charged by at most I0, and its capacitance is mostly cascode drain, PMOS gate and wiring.
+     - serious
+     - The load node carries the 7/0.6 cascode drain, the 2.4/0.5 diode, the 8/0.5 mirror gate and the 4/1 kick capacitor. The devices above about 4 um2 of gate area are the bleeds (6.4 um2 each), which matching needs, and the two 0.15/30 um sinks of the error amplifier (4.5 um2), which are long so that they draw little current. A 7 um cascode is wider than the plan's 2 um, because the pair needs its drain held at ff.
+     - The study's gate-area table. The load-node capacitance is not measured before layout; the swing bench after extraction will measure it (pending).
+   * - D6
+     - Extraction turned a 13 ps mismatch into -122 ps.
+     - serious
+     - The halves are to be drawn as mirror images with equal wiring.
+     - Not drawn yet (pending). The matching rows are judged after extraction only.
+   * - R10
+     - With only the tail gated by EN, X stays at VDDH after EN falls with A high.
+     - serious
+     - EN low forces AP and AN low, stops the bias branch and parks the restoring nodes (cm_second_en).
+     - The study's enable runs at ten points (X is 0.000 V after EN falls in both input states at every point, and the VDDH current with EN low is 1.4 uA to 3.4 uA).
+   * - R11
+     - No swing fits between the cascode's ceiling at ff and the 1.05 V floor at ss and -40 C.
+     - serious
+     - The swing's spread is cut at its cause (one PMOS VGS instead of I0 RL). The floor of the swing row is still not met, and the row was written for the first design's restoring PMOS.
+     - The study's load-node table (cm_second 0.936 V at ss_cold_hv against 1.05 V) and saturation margins at the eight headroom points. The swing row stays open (pending).
+   * - R12
+     - A hold from VDDH fights the latch and is one-sided.
+     - serious
+     - The park acts only while VDD is absent, sensed at VDDH level by the detector on VDD, so it is off in operation.
+     - The study's delay runs at ss_cold_hv and its sequencing runs.
+   * - R13
+     - X cannot take both edges from the latch's early edges.
+     - serious
+     - X is timed by the two late edges (D3).
+     - The study's mismatch at sf and fs.
+   * - R14
+     - The headroom points skipped ff at 1.32 V and VDDH 3.0 V, which sets the cascode's ceiling.
+     - serious
+     - The study runs the eight headroom points with ff_low_cold and ff_low_hot, and the choice was made on them (V1).
+     - The study's saturation margins at ten points. The headroom table after extraction is not written yet (pending).
+   * - R17
+     - The enable variant of the feasibility candidate keeps X at VDDH after EN falls with A high.
+     - serious
+     - As in cm_fixed_en: an EN switch in series with the park detector, AP and AN forced low and the bias stopped.
+     - The study's enable runs of cm_second_en at ten points (X is 0.000 V after EN falls in both input states at every point, and the VDDH current with EN low is 1.4 uA to 3.4 uA).
+   * - R18
+     - The edges match only for fast input edges, because the two edges of A are detected at different thresholds.
+     - serious
+     - One sensing gate whose threshold a replica loop holds at VDD/2, as in cm_fixed. Fixed in part: the slew dependence is removed, but the mismatch still moves with the point.
+     - The study's delay runs with 20 ps and 200 ps ramps (cm_second: the 20 ps and 200 ps ramps differ by at most 7.3 ps at any point, and the mismatch runs from -14.7 ps to +18.3 ps over the points). Open (pending).
+   * - R19
+     - A thin-oxide switch under a restoring cascode settles at 1.678 V between the headroom points.
+     - serious
+     - The restoring-cascode sources are bled, as in cm_fixed.
+     - The study's settled grid (cm_second 1.320 V, cm_feasible 1.678 V).
+   * - R20
+     - Enlarging a load resistor cannot push the pair out of saturation, because the load's clamp diode takes the current.
+     - minor
+     - None in the design. The planted fault must narrow the diode too (V13).
+     - The load fault comes with the headroom check (pending).
+   * - R21
+     - X follows a VDDH ramp while VDD is off.
+     - serious
+     - As in cm_fixed: a stronger detector and an NMOS on X driven by the park. Fixed in part, because below about 1 V of VDDH no device conducts.
+     - The study's VDDH ramps with VDD off (cm_second 44% of the instantaneous VDDH at ff_low_hot). Open (pending).
+   * - R22
+     - The resistors alone take most of the area row.
+     - serious
+     - Loads of 6 x 15 um, as in cm_fixed.
+     - The study's resistor table (cm_second 222 um, about 155 um2). The area row after layout is open (pending).
+   * - V1
+     - In cm_matched_ratio, the pair of 4/0.26 um has a lower threshold than the 2/0.13 um pair, so the tail node rises and the pair's VDS falls, and the 2 um load diodes pull the load node down onto the cascode. With A high at ff, 125 C, 1.32 V and 3.0 V the pair is 116 mV and the cascode 47 mV below saturation (pair -78 mV at ff_hot, cascode -12 mV at ff_low_cold). At 1.32 V and 3.0 V the cascode is below saturation at every temperature at tt, ss and fs as well.
+     - serious
+     - cm_second keeps the pair at 2/0.13 um, takes bleeds of 1.6/4 um, which carry the current of the 0.93/2 um bleeds within 11% (operating points at ss -40 C, tt and ff 125 C, run outside the study), and load diodes of 2.4 um.
+     - The study's saturation margins of cm_matched, cm_matched_ratio and cm_second at ten points (pair -99 mV for cm_matched and -116 mV for cm_matched_ratio, cascode -47 mV for cm_matched_ratio, all at ff_low_hot; cm_second +15 mV and +67 mV). Saturation over the whole grid is not run; the plan asks for it at the eight headroom points.
+   * - V2
+     - At ss, -40 C, VDD 1.32 V and VDDH 3.3 V, a 20 ps rising edge on A lifts the inner node of a sensing-gate PMOS stack to 1.79 V, 1.73 V across the upper PMOS, and it stays above 1.65 V for 3.1 ns (1.635 V with a 200 ps ramp, 1.605 V at the ten points).
+     - weakness
+     - None. The peak is above the thin-oxide rating for 3 ns but below the 2.0 V transient limit of the plan.
+     - Review deck, repeated on cm_second with the same result (1.730 V). The headroom table will report the peak and its duration (pending).
+   * - V3
+     - The swing is 0.941 V at ss -40 C 3.0 V and 1.031 V at ff -40 C against the 1.05 V row.
+     - serious
+     - None. The row was written for the first design's restoring PMOS (R11).
+     - The study's load-node table (cm_second 0.936 V at ss_cold_hv against 1.05 V). Open (pending).
+   * - V4
+     - With VDD off, X follows about 30% of a 1 us VDDH ramp until the detector takes over at about 0.9 V of VDDH (0.335 V at ss -40 C 3.0 V). The same holds with EN low and VDD on.
+     - serious
+     - None beyond R21.
+     - The study's VDDH ramps (cm_second 44% of the instantaneous VDDH at ff_low_hot). Open (pending).
+   * - V5
+     - VDD lost in 10 ns while X = 1 kicks the pull-up gate to 3.648 V, 3.65 V across the output PMOS gate and drain (3.363 V for a 1 us loss at tt).
+     - weakness
+     - None. The peak is above the 3.3 V rating for a moment but below the 5.3 V transient limit.
+     - Review deck. The headroom table will judge it (pending).
+   * - V6
+     - EN rising after a long low drives the pair drain from 1.51 V to 1.86 V, 1.87 V across M1's drain and gate for about 1.5 ns, and with A low the kick capacitor lifts load1 to 3.83 V.
+     - serious
+     - The VC pull-down of cm_second_en keeps the pair drains near 0 V while EN is low, so the thin-oxide peak falls to 0.37 V. The kick of load1 above VDDH remains (3.84 V at ff 125 C), as a transient below the 5.3 V limit. X now follows A 17.2 ns after EN rises at ff, 125 C and 14.5 ns at ss, -40 C, 1.08 V and 3.3 V, because VC recharges through its 2 uA feed.
+     - Review deck, repeated on cm_second_en. The enable cell and its benches are not built yet (pending).
+   * - V7
+     - With EN low the pair drains, the tail and the restoring-switch sources have no DC path. At ss, 20 C, 1.32 V and 3.3 V rs2 settles at 1.657 V against 1.65 V and the pair drains at 1.623 V.
+     - serious
+     - The VC pull-down of cm_second_en (hv NMOS 1/0.6 um on the inverted EN) turns the cascodes off, and those nodes settle below 0.1 mV.
+     - Review deck, repeated on cm_second_en. In the study's report of the same run, the largest settled thin-oxide voltage with EN low at the ten points falls from 1.586 V (cm_fixed_en, the pair drain at ff_cold) to 1.320 V (VDD); the generated tables do not print it.
+   * - V8
+     - Each edge from a settled state gives tpLH - tpHL of -22.6 to -25.0 ps at ss -40 C 3.3 V, -17.3 to -19.9 ps at ss -40 C 3.0 V and -11.8 to -13.2 ps at fs, with 20 ps and 200 ps ramps. The study measures the falling edge 10 ns after the rising one, so the difference is the edge history of the restoring stage.
+     - serious
+     - None yet. The delay depends on the time since the last edge, and the settling time is not measured yet.
+     - Review deck, repeated on cm_second (-25.1 ps at ss -40 C 3.3 V, 20 ps ramp, 5 fF), against -13.2 ps in the study's run with the falling edge 10 ns after the rising one. Open (pending).
+   * - V9
+     - At ss, 125 C, 1.08 V and 3.0 V the first 500 MHz pulse after a settled low never reaches X (X peaks at 0.94 V), so X has 30 edges for 32 of A.
+     - serious
+     - None yet. The study's clock runs settle five periods before they measure, so they do not see it.
+     - Review deck, repeated on cm_second (X peaks at 0.04 V during the first pulse). Open (pending).
+   * - V10
+     - The 500 MHz duty-cycle distortion is +1.27% at ss -40 C 3.3 V against 1%.
+     - serious
+     - None beyond the choice.
+     - The study's clock runs (cm_second 1.94% at ss_cold_hv). Open (pending).
+   * - V11
+     - X is undriven between its early and late edges and is kicked past the rails by its own driver gates, to -0.535 V and +3.656 V, so 3.835 V stands across the output PMOS for a moment.
+     - weakness
+     - None. The peaks are below the 5.3 V transient limit.
+     - The study's undershoot and overshoot table (cm_second -0.515 V at ff_cold and 0.342 V above VDDH at ss_cold_hv). The headroom table will judge them (pending).
+   * - V12
+     - With the cascode gates tied to VDDH, the off-side pair drain settles at 2.228 V at ff, 125 C and 3.3 V (2.248 V on the grid), 0.58 V over the thin-oxide rating, while X stays correct.
+     - none
+     - None needed. The headroom table will catch the planted fault.
+     - The fault comes with the headroom check (pending).
+   * - V13
+     - With the 2 um load diode in parallel, even 200 times the resistor leaves the pair saturated at the six points where it is saturated at nominal. The pair first leaves saturation with the diode at 1.5 um and twice the resistor (ff -40 C 3.0 V), and with the diode at 1.0 um without any change of the resistor.
+     - minor
+     - None in the design (R20). The planted fault must narrow the diode of cm_second well below its 2.4 um.
+     - The load fault comes with the headroom check (pending).
 
 Cases from the second review
 ----------------------------
