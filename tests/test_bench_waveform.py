@@ -206,7 +206,7 @@ def test_follow_recovers_delays(tplh, tphl):
 def test_follow_x_never_toggles():
     print("follow an X that stays low")
     time, a, x = shifted(300 * PS, 300 * PS)
-    with pytest.raises(wf.BenchError, match="X never toggles"):
+    with pytest.raises(wf.BenchError, match="A rising at 1.000 ns has no edge of X, which never toggles"):
         follow(time, a, np.zeros_like(x))
 
 
@@ -236,11 +236,71 @@ def test_follow_x_inverts():
 
 
 def test_follow_a_starts_high():
-    print("follow an A that falls first")
+    print("follow an A that falls first, with X high until then")
+    time, a, x = signals(trapezoid(A_RISE, A_FALL, A_RAMP, 0.0, VDD, VDD),
+                         trapezoid(A_RISE + 300 * PS, A_FALL + 250 * PS, X_RAMP, 0.0, VDDH, VDDH))
+    fall, rise = follow(time, a, x)
+    assert not fall.rising and rise.rising
+    assert fall.delay == pytest.approx(300 * PS, abs=0.01 * PS)
+    assert rise.delay == pytest.approx(250 * PS, abs=0.01 * PS)
+
+
+def test_follow_a_starts_high_x_low():
+    print("follow an A that falls first while X sits low")
     time, a, x = signals(trapezoid(A_RISE, A_FALL, A_RAMP, 0.0, VDD, VDD),
                          trapezoid(A_RISE + 300 * PS, A_FALL + 300 * PS, X_RAMP, VDDH))
-    with pytest.raises(wf.BenchError, match="A must start low"):
+    with pytest.raises(wf.BenchError, match="X edge 1 goes the other way from A"):
         follow(time, a, x)
+
+
+def clock_signals(half, count, lost=(), late=0.0):
+    """A clock of count edges from 1 ns, X following by 300 ps plus late, with the listed pulses of X missing."""
+    a_points = [(0.0, 0.0)]
+    x_points = [(0.0, 0.0)]
+    level = 0.0
+    for index in range(count):
+        moment = A_RISE + index * half
+        after = VDD - level
+        a_points += [(moment - A_RAMP / 2, level), (moment + A_RAMP / 2, after)]
+        if index // 2 not in lost:
+            shift = 300 * PS + late
+            x_level = level / VDD * VDDH
+            x_points += [(moment + shift - X_RAMP / 2, x_level), (moment + shift + X_RAMP / 2, VDDH - x_level)]
+        level = after
+    a_points.append((STOP, level))
+    x_points.append((STOP, x_points[-1][1]))
+    return signals(a_points, x_points)
+
+
+def test_follow_clock():
+    print("follow a clock of 8 edges 2 ns apart")
+    edges = follow(*clock_signals(2e-9, 8))
+    assert [edge.rising for edge in edges] == [True, False] * 4
+    assert all(edge.delay == pytest.approx(300 * PS, abs=0.01 * PS) for edge in edges)
+
+
+@pytest.mark.parametrize("lost, moment", [((0,), 1.0), ((2,), 9.0)], ids=["first_pulse", "third_pulse"])
+def test_follow_lost_pulse_names_its_edge(lost, moment):
+    print(f"follow a clock whose X misses pulse {lost[0] + 1}")
+    with pytest.raises(wf.BenchError, match=f"A rising at {moment:.3f} ns has no edge of X before A is rising again"):
+        follow(*clock_signals(2e-9, 8, lost))
+
+
+def test_follow_lost_last_pulse():
+    print("follow a clock whose X misses its last pulse")
+    with pytest.raises(wf.BenchError, match="A rising at 13.000 ns has no edge of X"):
+        follow(*clock_signals(2e-9, 8, (3,)))
+
+
+@pytest.mark.parametrize("late, passes", [(3.65e-9, True), (3.75e-9, False)])
+def test_follow_edge_a_period_late(late, passes):
+    print(f"follow a clock whose X comes {(300 * PS + late) * 1e9:.2f} ns after A, a period being 4 ns")
+    signals_late = clock_signals(2e-9, 8, late=late)
+    if passes:
+        assert all(edge.delay == pytest.approx(300 * PS + late, abs=0.01 * PS) for edge in follow(*signals_late))
+    else:
+        with pytest.raises(wf.BenchError, match="A rising at 1.000 ns has no edge of X before A is rising again"):
+            follow(*signals_late)
 
 
 @pytest.mark.parametrize("share, passes", [(0.89, False), (0.91, True)])

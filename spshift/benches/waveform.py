@@ -94,11 +94,12 @@ class Edge:
 
 
 def follow(time, a, x, input_level, output_level, rail, name="X"):
-    """Pair each edge of A with the edge of X that follows it, non-inverting.
+    """Pair each edge of A with the edge of X that it causes, non-inverting.
 
-    X must start low, cross its threshold once for every edge of A, in the same
-    direction and order, and reach within SETTLED_FRACTION of VSS or of the rail
-    between its own edges and after its last one.
+    X starts at the level of A and crosses its threshold once for every edge of A, in the
+    same direction and order, after A leaves its old level and before A next switches the
+    same way. It reaches within SETTLED_FRACTION of VSS or of the rail between its own
+    edges and after its last one. An edge of A without its edge of X fails, with its time.
     """
     time = np.asarray(time, dtype=float)
     inputs = crossings(time, a, input_level)
@@ -106,28 +107,36 @@ def follow(time, a, x, input_level, output_level, rail, name="X"):
     if not inputs:
         raise BenchError("A never switches")
     if not outputs:
-        raise BenchError(f"{name} never toggles")
-    if len(outputs) != len(inputs):
-        raise BenchError(f"{name} crosses its threshold {len(outputs)} times for {len(inputs)} edges of A")
+        first = inputs[0]
+        raise BenchError(f"A {'rising' if first.rising else 'falling'} at {first.time * 1e9:.3f} ns has no edge of "
+                         f"{name}, which never toggles")
 
-    # direction and order
-    if not inputs[0].rising:
-        raise BenchError("A must start low")
     edges = []
-    for number, (edge_in, edge_out) in enumerate(zip(inputs, outputs), start=1):
+    for number, edge_in in enumerate(inputs, start=1):
+        sense = "rising" if edge_in.rising else "falling"
+        where = f"A {sense} at {edge_in.time * 1e9:.3f} ns"
+        if number > len(outputs):
+            raise BenchError(f"{where} has no edge of {name}")
+        edge_out = outputs[number - 1]
         if edge_in.rising != edge_out.rising:
-            raise BenchError(f"{name} edge {number} goes the other way from A")
+            raise BenchError(f"{name} edge {number} goes the other way from A ({where})")
 
         # A slow ramp may let X cross before A's midpoint, but never before A leaves its old level
         leave_level = (LEAVE_FRACTION if edge_in.rising else 1 - LEAVE_FRACTION) * 2 * input_level
         left = [crossing.time for crossing in crossings(time, a, leave_level)
                 if crossing.rising == edge_in.rising and crossing.time <= edge_in.time]
         if not left or edge_out.time < left[-1]:
-            raise BenchError(f"{name} edge {number} comes before A leaves its old level")
+            raise BenchError(f"{name} edge {number} comes before A leaves its old level ({where})")
+
+        # an X edge after A's next edge of the same sense belongs to a later pulse
+        if number + 1 < len(inputs) and edge_out.time >= inputs[number + 1].time:
+            raise BenchError(f"{where} has no edge of {name} before A is {sense} again")
         edges.append(Edge(edge_in.rising, edge_in.time, edge_out.time))
+    if len(outputs) != len(inputs):
+        raise BenchError(f"{name} crosses its threshold {len(outputs)} times for {len(inputs)} edges of A")
 
     # levels before the first edge, between edges and after the last one
-    check_levels(time, x, [edge.time for edge in outputs], rail, name)
+    check_levels(time, x, [edge.time for edge in outputs], rail, name, starts_high=not inputs[0].rising)
     return edges
 
 
@@ -185,14 +194,26 @@ def run_folder():
     return Path(text)
 
 
+def read_runs(folder, files):
+    """Waveforms of every run of a deck, {run: waves}, from {run: file name}."""
+    return {run: read_wrdata(Path(folder) / name) for run, name in files.items()}
+
+
 def post(bench, file_name, measure_and_report):
     """Run a bench's post-processing on its waveform file; return the exit status for signoff."""
+    return post_runs(bench, {None: file_name},
+                     lambda runs, vdd, vddh: measure_and_report(runs[None], vdd, vddh))
+
+
+def post_runs(bench, files, measure_and_report):
+    """Run a bench's post-processing on the waveform files of its runs; return the exit status for signoff."""
+    corner = os.environ.get("SIGNOFF_CORNER")
     try:
         folder = run_folder()
         vdd = environment("SIGNOFF_VDD")
         vddh = environment("SIGNOFF_VDDH")
-        measure_and_report(read_wrdata(folder / file_name), vdd, vddh)
+        measure_and_report(read_runs(folder, files), vdd, vddh)
     except BenchError as error:
-        print(f"{bench}: {error}", file=sys.stderr)
+        print(f"{bench}{f' at {corner}' if corner else ''}: {error}", file=sys.stderr)
         return 1
     return 0
