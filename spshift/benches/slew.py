@@ -12,11 +12,11 @@ SLEWS_PS = (20, 100, 200, 500, 1000, 2500)
 SLEW_TOLERANCE = 0.02
 
 
-def evaluate(waves, vdd, vddh):
+def evaluate(runs, vdd, vddh):
     """Return {slew in ps: figures} for every ramp."""
     results = {}
     for slew in SLEWS_PS:
-        figures = delay.measure(waves, vdd, vddh, f"a_slew{slew}", f"x_slew{slew}")
+        figures = delay.measure(runs, vdd, vddh, f"a_slew{slew}", f"x_slew{slew}")
 
         # the ramp must be the one asked for
         for edge in ("a_rise", "a_fall"):
@@ -28,19 +28,20 @@ def evaluate(waves, vdd, vddh):
 
 
 def report(results):
-    # stretch row over every slew
-    for figures in results.values():
-        wf.emit("mismatch_ps", abs(figures["skew"]), delay.PS)
+    # stretch row over every slew and both histories
+    for history in delay.HISTORIES:
+        for figures in results.values():
+            wf.emit("mismatch_ps", abs(figures[history]["skew"]), delay.PS)
 
     # labelled figures for the datasheet
     for slew, figures in results.items():
-        wf.emit(f"tplh_slew{slew}_ps", figures["tplh"], delay.PS)
-        wf.emit(f"tphl_slew{slew}_ps", figures["tphl"], delay.PS)
-        wf.emit(f"skew_slew{slew}_ps", figures["skew"], delay.PS)
+        for history in delay.HISTORIES:
+            for figure in ("tplh", "tphl", "skew"):
+                wf.emit(f"{figure}_slew{slew}_{history}_ps", figures[history][figure], delay.PS)
 
 
 def main():
-    return wf.post("slew", "slew.txt", lambda waves, vdd, vddh: report(evaluate(waves, vdd, vddh)))
+    return wf.post_runs("slew", delay.RUNS, lambda runs, vdd, vddh: report(evaluate(runs, vdd, vddh)))
 
 
 if __name__ == "__main__":
