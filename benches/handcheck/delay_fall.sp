@@ -1,0 +1,20 @@
+sp_lsup_cm_x1 settled falling edge by ngspice measures
+.include point.inc
+.include cell.spice
+
+* The delay bench's 20 ps ramp into 20 fF, falling from the operating point, at a finer step
+.param ramp={20p/0.6}
+vdd vdd 0 {vdd}
+vddh vddh 0 {vddh}
+va a 0 pulse({vdd} 0 1n {ramp} {ramp} 1 2)
+xdut a x vdd vddh 0 sp_lsup_cm_x1
+cload x 0 20f
+
+.control
+tran 5p 9n 0 10p
+let half = v(vdd)[0] / 2
+let halfh = v(vddh)[0] / 2
+meas tran tphl trig v(a) val=$&half fall=1 targ v(x) val=$&halfh fall=1
+echo "RESULT tphl $&tphl"
+.endc
+.end

@@ -43,11 +43,13 @@ Every row must hold at every corner on the extracted netlist, with the same inpu
 
 | Row | Figure | Limit | Conditions |
 |---|---|---|---|
-| cm_x1_tplh | tpLH | at most 500 ps | 5 fF and 20 fF, standard driver and input slew 20 ps and 200 ps |
+| cm_x1_tplh | tpLH | at most 500 ps | settled and clocked edges, 5 fF and 20 fF, standard driver and input slew 20 ps and 200 ps |
 | cm_x1_tphl | tpHL | at most 500 ps | as above |
 | cm_x1_mismatch | \|tpLH - tpHL\| | at most 10 ps | as above |
 | cm_x1_mismatch_cold | \|tpLH - tpHL\| | at most 10 ps | as above, at -40 C |
-| cm_x1_mismatch_slew | \|tpLH - tpHL\| | reported, not binding | 20 fF, input slew 20 ps to 2.5 ns |
+| cm_x1_mismatch_slew | \|tpLH - tpHL\| | reported, not binding | settled and clocked edges, 20 fF, input slew 20 ps to 2.5 ns |
+| cm_x1_history | largest less least delay of each edge | at most 10 ps | standard driver, 5 fF, edges from a settled state, after idle times from the least pulse width to 100 ns and in steady clocks of 500 MHz and 100 MHz |
+| cm_x1_pulse | least pulse width on A that X follows | at most 1000 ps | standard driver, 5 fF, from a settled state and inside a clock |
 | cm_x1_dcd_500 | duty-cycle distortion | at most 1.0 % | 50% clock at 500 MHz through the standard driver, 20 fF |
 | cm_x1_dcd_100 | duty-cycle distortion | at most 0.2 % | 50% clock at 100 MHz through the standard driver, 20 fF |
 | cm_x1_ripple_tplh | tpLH peak to peak | at most 3 ps | 100 mV, 10 MHz sine on VDDH |
@@ -59,7 +61,16 @@ Every row must hold at every corner on the extracted netlist, with the same inpu
 | cm_x1_thin_vdd_off | largest thin-oxide terminal voltage | at most 1.65 V | VDDH on, VDD off, settled |
 | cm_x1_area | area | at most 350 um2 | |
 
-Delays run from 50% of VDD on A to 50% of VDDH on X. An edge counts only when X crosses its threshold once for every edge of A, in the same direction, and reaches within 10% of VSS or VDDH between its edges. Otherwise the run fails and the row has no value.
+Delays run from 50% of VDD on A to 50% of VDDH on X. An edge counts only when X crosses its threshold once for every edge of A, in the same direction, after A leaves its old level and before A next switches the same way, and reaches within 10% of VSS or VDDH between its edges. Otherwise the run fails, the post-processing names the edge of A that has no edge of X with its time and corner, and the row has no value.
+
+The delay of a current-mode shifter depends on the time since its last edge, so a rise and a fall are compared only when both have the same history. The delay and slew benches time every edge in two ways, and the rows judge both:
+
+| History | Stimulus |
+|---|---|
+| settled | each edge in its own run from the DC operating point, A low before a rising edge and high before a falling one |
+| clocked | the third and fourth edges of a clock of 10 ns half periods, so that each follows the last edge by 10 ns |
+
+The history row holds the delay of each edge to 10 ps over every history the cell meets in use: from a settled state, after an idle time of the least pulse width and of 1, 2, 5, 10, 20, 50 and 100 ns where these are longer, and in the last period of steady 500 MHz (10 periods) and 100 MHz (8 periods) clocks, whose last two periods must agree within 2 ps. Each idle time is a pulse on the standard driver from a settled state, positive for tpHL and negative for tpLH. A spread above the mismatch limit undoes the matching, and the settled tables of a Liberty file cannot carry it. The least pulse width is the shortest pulse on A, from a settled state and in a clock of equal high and low times (4 periods), that X follows in both senses. It is found by a bisection of 6 steps on a logarithmic scale from 100 ps to 10 ns, which places it within 8%, and 1000 ps is the half period of the 500 MHz clock that the distortion row requires. Where X misses an edge in any history run, the history row has no value at that corner, and the command prints the reason.
 
 Duty-cycle distortion is the output high time minus the low time over the period, measured at X, less the same figure at A, so that the driver's own distortion is not charged to the cell. A rise/fall mismatch of 10 ps gives 1% at 500 MHz and 0.2% at 100 MHz, so the two distortion limits are the mismatch limit seen through a clock. Delay shift is the peak-to-peak change of tpLH and tpHL while the sine rides on VDDH, with edges spread over one period of the sine and X's threshold at half the instantaneous VDDH.
 
