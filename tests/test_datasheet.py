@@ -78,3 +78,14 @@ def test_section_markers_must_be_there_once(tmp_path):
     path.write_text(f"a\n{datasheet.SECTION_BEGIN}\nold\n{datasheet.SECTION_END}\nb\n")
     datasheet.write(path, "new")
     assert path.read_text() == f"a\n{datasheet.SECTION_BEGIN}\nnew\n{datasheet.SECTION_END}\nb\n"
+
+
+@pytest.mark.parametrize("text", ["a\n<b>\nold\n<b>\n<e>\n", "a\n<b>\nold\n", "a\nold\n<e>\n"],
+                         ids=["two_begins", "no_end", "no_begin"])
+def test_replace_section_needs_one_pair_of_markers(tmp_path, text):
+    print(f"replace the section of {text!r}")
+    path = tmp_path / "doc.md"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        datasheet.replace_section(path, "<b>", "<e>", "new")
+    assert path.read_text() == text

@@ -6,7 +6,6 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from spshift import prelayout
 from spshift.benches import clock
 from spshift.benches import waveform as wf
 from spshift.studies import candidates as registry

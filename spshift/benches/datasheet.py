@@ -8,7 +8,6 @@ import sys
 from pathlib import Path
 
 from spshift.benches.handcheck import CheckError, printed_figures
-from spshift.prelayout import replace_section
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 EXTRACTED = ROOT / "build" / "signoff" / "spshift"
@@ -47,6 +46,16 @@ SLEWS_PS = (20, 100, 200, 500, 1000, 2500)
 
 class DatasheetError(Exception):
     pass
+
+
+def replace_section(path, begin, end, body):
+    """Replace the text between one begin marker and one end marker of a generated document."""
+    text = path.read_text()
+    if text.count(begin) != 1 or text.count(end) != 1:
+        raise ValueError(f"{path} needs exactly one generated section between {begin} and {end}")
+    head, rest = text.split(begin)
+    _, tail = rest.split(end)
+    path.write_text(head + begin + "\n" + body + "\n" + end + tail)
 
 
 def read_values(folder):

@@ -9,7 +9,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from spshift import prelayout
+from spshift.benches import ngspice
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 RUN = ROOT / "build" / "signoff" / "spshift"
@@ -21,7 +21,7 @@ NETLIST = ROOT / "build" / "extracted" / f"{CELL}.spice"
 COMMAND = "python3 -m spshift.benches.handcheck"
 
 # The one point of every hand check
-POINT = prelayout.POINTS[0]
+POINT = ngspice.Point("tt", "mos_tt", "res_typ", "cap_typ", 1.20, 3.3, 25)
 CORNER = "tt"
 
 # Clock period of the 100 MHz run
@@ -106,13 +106,13 @@ def simulate(deck, run):
     folder.mkdir(parents=True)
     if not NETLIST.is_file():
         raise CheckError(f"no extracted netlist {NETLIST.relative_to(ROOT)}; run make first")
-    kit = prelayout.prepare_spiceinit(folder)
+    kit = ngspice.prepare_spiceinit(folder)
     shutil.copy(DECKS / deck, folder / "deck.sp")
     shutil.copy(NETLIST, folder / "cell.spice")
-    (folder / "point.inc").write_text(prelayout.point_include(POINT, {}))
+    (folder / "point.inc").write_text(ngspice.point_include(POINT, {}))
     try:
-        return prelayout.simulate(folder), folder
-    except prelayout.BenchError as error:
+        return ngspice.simulate(folder), folder
+    except ngspice.BenchError as error:
         raise CheckError(str(error)) from None
 
 
@@ -123,8 +123,8 @@ def check_delay(run):
     figures, source = bench_figures(run, "delay", CORNER)
     log, _ = simulate("delay.sp", "delay")
     try:
-        second = prelayout.parse_results(log, ("tplh", "tphl"))
-    except prelayout.BenchError as error:
+        second = ngspice.parse_results(log, ("tplh", "tphl"))
+    except ngspice.BenchError as error:
         raise CheckError(f"second delay run: {error}") from None
     return [
         compare("delay_tplh", "tpLH, 20 ps ramp, 20 fF (ps)", figure(figures, "tplh_fast20_ps", source),
@@ -159,8 +159,8 @@ def check_duty(run):
     # edges of the same clock in a second deck, measured by ngspice
     log, _ = simulate("clock.sp", "clock")
     try:
-        second = prelayout.parse_results(log, ("tplh", "tphl"))
-    except prelayout.BenchError as error:
+        second = ngspice.parse_results(log, ("tplh", "tphl"))
+    except ngspice.BenchError as error:
         raise CheckError(f"second clock run: {error}") from None
     return duty_results(measured, (second["tplh"] * 1e12, second["tphl"] * 1e12), isolated)
 
@@ -198,8 +198,8 @@ def check_ripple_measures(run):
     numbers = range(ripple.WARMUP + 1, ripple.WARMUP + ripple.EDGES + 1)
     names = [f"{edge}_{number}" for edge in ("tplh", "tphl") for number in numbers]
     try:
-        edges = prelayout.parse_results(log, names)
-    except prelayout.BenchError as error:
+        edges = ngspice.parse_results(log, names)
+    except ngspice.BenchError as error:
         raise CheckError(f"second ripple run: {error}") from None
     measured = {edge: spread([edges[f"{edge}_{number}"] for number in numbers]) * 1e12
                 for edge in ("tplh", "tphl")}

@@ -16,9 +16,9 @@ from pathlib import Path
 
 import numpy as np
 
-from spshift import prelayout
-from spshift.benches import clock, delay
+from spshift.benches import clock, delay, ngspice
 from spshift.benches import waveform as wf
+from spshift.benches.datasheet import replace_section
 from spshift.studies import candidates as registry
 from spshift.studies.candidates import SetupError, StudyError
 
@@ -32,9 +32,9 @@ SECTION_BEGIN = "<!-- study figures: begin, written by python3 -m spshift.studie
 SECTION_END = "<!-- study figures: end -->"
 
 # Errors of one figure, as opposed to SetupError of the bench
-MEASURE_ERRORS = (StudyError, wf.BenchError, prelayout.BenchError)
+MEASURE_ERRORS = (StudyError, wf.BenchError)
 
-Point = prelayout.Point
+Point = ngspice.Point
 
 POINTS = (
     Point("tt", "mos_tt", "res_typ", "cap_typ", 1.20, 3.3, 25),
@@ -92,7 +92,7 @@ EN_STEP = 2e-9
 
 # Process ratings and bench floors
 THICK_OXIDE_RATING = 3.3
-SATURATION_FLOOR = prelayout.SATURATION_FLOOR
+SATURATION_FLOOR = 0.0
 
 # rppd geometry of the kit model: segment spacing ps and head length lhead
 RPPD_SPACING = 0.18e-6
@@ -178,7 +178,7 @@ def spice(value):
 
 def point_include(job):
     extra = {key: spice(value) for key, value in job.params}
-    lines = [prelayout.point_include(job.point, extra).rstrip("\n")]
+    lines = [ngspice.point_include(job.point, extra).rstrip("\n")]
     lines += [f".csparam {key}={spice(value)}" for key, value in job.csparams]
     # A seed in .spiceinit does not reach the parameter parser of this ngspice, so the run's netlist sets it.
     if job.seed:
@@ -204,7 +204,7 @@ def prepare(job):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    prelayout.prepare_spiceinit(folder)
+    ngspice.prepare_spiceinit(folder)
     shutil.copy(BENCHES / job.deck, folder / "deck.sp")
     netlist = registry.parse(job.netlist, job.candidate.name)
     (folder / "cell.spice").write_text(registry.study_copy(
@@ -218,7 +218,7 @@ def execute(job):
     """Simulate and measure one job; return its figures and the errors of figures it could not measure."""
     try:
         folder = prepare(job)
-        log = prelayout.simulate(folder)
+        log = ngspice.simulate(folder)
         check_log(log)
         figures, errors = measure_for(job.kind)(job, folder, log)
     except MEASURE_ERRORS as error:
@@ -305,7 +305,7 @@ def measure_op(job, folder, log):
     """Operating-point figures with A low (a0) and A high (a1)."""
     candidate = job.candidate
     netlist = registry.parse(job.netlist, candidate.name)
-    results = prelayout.parse_results(log, tuple(f"{state}_{key}" for state in GRID_STATES for key in OP_KEYS))
+    results = ngspice.parse_results(log, tuple(f"{state}_{key}" for state in GRID_STATES for key in OP_KEYS))
     states = blocks(log, "STATE")
     if set(states) != set(GRID_STATES):
         raise StudyError(f"op log has states {', '.join(sorted(states)) or 'none'}, a0 and a1 expected")
@@ -344,7 +344,7 @@ def measure_op(job, folder, log):
     thin_worst = thick_worst = None
     extremes = None
     for state in GRID_STATES:
-        voltages = prelayout.parse_node_voltages(states[state])
+        voltages = ngspice.parse_node_voltages(states[state])
         value, device, pair = largest_terminal_voltage(thin, voltages) if thin else (0.0, "none", "")
         if thin_worst is None or value > thin_worst[0]:
             thin_worst = (value, f"{state} {device} {pair}")
@@ -418,7 +418,7 @@ def measure_clock(job, folder, log):
 
 def run_end(log):
     """The transient must reach the stop time that the deck asked for."""
-    results = prelayout.parse_results(log, ("stop_time", "end_time"))
+    results = ngspice.parse_results(log, ("stop_time", "end_time"))
     if results["end_time"] < results["stop_time"] * (1 - 1e-9):
         raise StudyError(f"the run stopped at {results['end_time']:.4g} s of {results['stop_time']:.4g} s")
     return results["stop_time"]
@@ -467,11 +467,11 @@ def measure_sequence(job, folder, log):
 
 def measure_vdd_off(job, folder, log):
     netlist = registry.parse(job.netlist, job.candidate.name)
-    results = prelayout.parse_results(log, ("x", "vddh"))
+    results = ngspice.parse_results(log, ("x", "vddh"))
     states = blocks(log, "STATE")
     if "off" not in states:
         raise StudyError("no node voltages in the VDD-off log")
-    voltages = prelayout.parse_node_voltages(states["off"])
+    voltages = ngspice.parse_node_voltages(states["off"])
     value, device, pair = largest_terminal_voltage(netlist.of_models(registry.THIN_OXIDE_MODELS), voltages)
     x_max, share = output_share(np.array([0.0]), np.array([results["x"]]), np.array([results["vddh"]]))
     return {"vdd_off_x_max": x_max, "vdd_off_x_share": share,
@@ -524,7 +524,7 @@ def measure_grid(job, folder, log):
             raise StudyError(f"grid point {label!r} out of order, {vdd:g} {vddh:g} {celsius:g} {state} expected")
         if abs(analysed - celsius) > 1e-6:
             raise StudyError(f"grid point {label!r} ran at {analysed:g} C")
-        voltages = prelayout.parse_node_voltages(text)
+        voltages = ngspice.parse_node_voltages(text)
         levels = {"vdd": vdd, "vddh": vddh, "a": vdd if state == "a1" else 0.0}
         for node, level in levels.items():
             if abs(voltages.get(node, math.inf) - level) > 1e-6:
@@ -1189,7 +1189,7 @@ def main(argv=None):
     for row in unmeasured(report):
         print(f"study: not measured {' '.join(row)}")
     if not arguments.no_doc:
-        prelayout.replace_section(DOC, SECTION_BEGIN, SECTION_END, section(report, points, draws, command, commit))
+        replace_section(DOC, SECTION_BEGIN, SECTION_END, section(report, points, draws, command, commit))
         print(f"study: wrote the study section of {DOC.relative_to(ROOT)}")
     print(f"study: {len(jobs) + len(every_draw_job)} runs took {time.monotonic() - started:.0f} s on {arguments.workers} workers")
     for error in bench_errors:
