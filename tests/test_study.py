@@ -1,6 +1,9 @@
 """Ten-point study of the current-mode candidates"""
 
+import pickle
 import re
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -9,7 +12,7 @@ import pytest
 from spshift.benches import clock
 from spshift.benches import waveform as wf
 from spshift.studies import candidates as registry
-from spshift.studies import draw, study
+from spshift.studies import draw, runs, study
 from spshift.studies.candidates import SetupError, StudyError
 
 CASES = Path(__file__).parent / "cases" / "study"
@@ -30,8 +33,8 @@ A_FALL = 11e-9
 RAMP = 40e-12
 
 
-def job(kind, run, candidate=FIRST, text=FIRST_NETLIST, point=TT, **changes):
-    return study.Job(candidate, text, point, point.name, run, f"{run}.sp", kind, **changes)
+def job(measure, run, candidate=FIRST, text=FIRST_NETLIST, point=TT, **changes):
+    return runs.Job(candidate, text, point, point.name, run, f"{run}.sp", measure, **changes)
 
 
 def write_wrdata(path, waves):
@@ -74,7 +77,7 @@ def delay_waves(delays=None, flat=()):
 
 def measure_delay(tmp_path, **arguments):
     write_wrdata(tmp_path / "delay.txt", delay_waves(**arguments))
-    return study.measure_delay(job("delay", "delay"), tmp_path, "")
+    return study.measure_delay(job(study.measure_delay, "delay"), tmp_path, "")
 
 
 def clean_figures():
@@ -282,7 +285,7 @@ def ramp_waves(stop=3e-6):
 def test_sequence_run_clean(tmp_path):
     print("measure a VDD ramp run that reached its stop time")
     write_wrdata(tmp_path / "sequence.txt", ramp_waves())
-    figures, _ = study.measure_sequence(job("sequence", "vdd_ramp_1u"), tmp_path, sequence_log())
+    figures, _ = study.measure_sequence(job(study.measure_sequence, "vdd_ramp_1u"), tmp_path, sequence_log())
     assert figures["vdd_ramp_1u_x_max"] == pytest.approx(0.1)
     assert figures["vdd_ramp_1u_x_share"] == pytest.approx(0.1 / 3.3)
 
@@ -295,8 +298,8 @@ def test_sequence_run_clean(tmp_path):
 def test_sequence_log_fails(tmp_path, log, reason):
     print(f"measure a sequencing run where {reason}")
     write_wrdata(tmp_path / "sequence.txt", ramp_waves())
-    with pytest.raises(study.MEASURE_ERRORS, match=reason):
-        study.measure_sequence(job("sequence", "vdd_ramp_1u"), tmp_path, log)
+    with pytest.raises(runs.MEASURE_ERRORS, match=reason):
+        study.measure_sequence(job(study.measure_sequence, "vdd_ramp_1u"), tmp_path, log)
 
 
 @pytest.mark.parametrize("case, reason", [("missing.txt", "no waveform file"),
@@ -306,14 +309,14 @@ def test_sequence_waveform_fails(tmp_path, case, reason):
     if (CASES / case).is_file():
         (tmp_path / "sequence.txt").write_text((CASES / case).read_text())
     with pytest.raises(wf.BenchError, match=reason):
-        study.measure_sequence(job("sequence", "vdd_ramp_1u"), tmp_path, sequence_log())
+        study.measure_sequence(job(study.measure_sequence, "vdd_ramp_1u"), tmp_path, sequence_log())
 
 
 # operating points
 
 def test_op_log_figures():
     print("measure the recorded op log of cm_first at tt")
-    figures, errors = study.measure_op(job("op", "op"), None, (CASES / "op_tt.log").read_text())
+    figures, errors = study.measure_op(job(study.measure_op, "op"), None, (CASES / "op_tt.log").read_text())
     assert errors == []
     assert figures["swing"] == pytest.approx(3.28143 - 1.87137, abs=1e-6)
     assert figures["ivddh"] == pytest.approx(139.997e-6, rel=1e-4)
@@ -327,14 +330,14 @@ def test_op_log_figures():
 @pytest.mark.parametrize("case", ["op_garbled.log", "op_missing.log"])
 def test_broken_op_log_fails(case):
     print(f"measure {case}")
-    with pytest.raises(study.MEASURE_ERRORS):
-        study.measure_op(job("op", "op"), None, (CASES / case).read_text())
+    with pytest.raises(runs.MEASURE_ERRORS):
+        study.measure_op(job(study.measure_op, "op"), None, (CASES / case).read_text())
 
 
 def test_ngspice_error_line_fails():
     print("check a log with an ngspice error line")
     with pytest.raises(StudyError, match="no such vector"):
-        study.check_log("Doing analysis\nError: no such vector v(x)\n")
+        runs.check_log("Doing analysis\nError: no such vector v(x)\n")
 
 
 # grid
@@ -360,7 +363,7 @@ def grid_log(peak_at, peak=1.5, temperature_slip=None):
 def test_grid_worst_point(peak_at):
     log, points = grid_log(peak_at)
     print(f"measure a grid whose worst point is {points[peak_at]}")
-    figures, _ = study.measure_grid(job("grid", "ss", candidate=SMALL, text=SMALL_NETLIST), None, log)
+    figures, _ = study.measure_grid(job(study.measure_grid, "ss", candidate=SMALL, text=SMALL_NETLIST), None, log)
     vdd, vddh, celsius, state = points[peak_at]
     level = vdd if state == "a1" else 0.0
     worst = figures["grid"]
@@ -374,14 +377,14 @@ def test_grid_temperature_must_change():
     print("measure a grid whose tenth analysis ran at the wrong temperature")
     log, _ = grid_log(0, temperature_slip=9)
     with pytest.raises(StudyError, match="ran at"):
-        study.measure_grid(job("grid", "tt", candidate=SMALL, text=SMALL_NETLIST), None, log)
+        study.measure_grid(job(study.measure_grid, "tt", candidate=SMALL, text=SMALL_NETLIST), None, log)
 
 
 def test_grid_log_cut_short():
     print("measure a grid log without its end marker")
     log, _ = grid_log(0)
     with pytest.raises(StudyError, match="stops before its end"):
-        study.measure_grid(job("grid", "tt", candidate=SMALL, text=SMALL_NETLIST), None, log.replace("GRID done", ""))
+        study.measure_grid(job(study.measure_grid, "tt", candidate=SMALL, text=SMALL_NETLIST), None, log.replace("GRID done", ""))
 
 
 @pytest.mark.parametrize("order", [("ss", "ff"), ("ff", "ss")])
@@ -480,7 +483,7 @@ def fake_draw(samples=4, fail_seed=None, ratio=1.0):
     spread = {"all": 10 * PS, "sg13_hv_nmos": 8 * PS}
     results = {}
     for item in jobs:
-        if item.kind == "draw":
+        if item.measure is draw.measure_draw:
             group = item.run.rsplit("_", 1)[0]
             group = "all" if group == "repeat" else group
             skew = 100 * PS + spread.get(group, 1 * PS) * (item.seed - (samples + 1) / 2)
@@ -489,7 +492,7 @@ def fake_draw(samples=4, fail_seed=None, ratio=1.0):
     hv = netlist.of_models(("sg13_hv_nmos",))
     draw_sigma = float(np.std([8 * PS * (seed - (samples + 1) / 2) for seed in range(1, samples + 1)], ddof=1))
     for item in jobs:
-        if item.kind == "shift":
+        if item.measure is draw.measure_shift:
             device = netlist.device(item.shifted[0])
             if device.model == "sg13_hv_nmos":
                 # equal shares of the group's draw
@@ -541,11 +544,29 @@ def test_kit_threshold_sigmas():
     assert draw.threshold_sigma(device, {"sg13_lv_nmos": 0.004}) == pytest.approx(0.004 / np.sqrt(2 * 0.13))
 
 
+# modules and jobs
+
+def test_draw_does_not_import_the_study():
+    print("import the draw in a fresh interpreter")
+    script = "import sys, spshift.studies.draw; print('spshift.studies.study' in sys.modules)"
+    completed = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, check=True)
+    assert completed.stdout.strip() == "False"
+
+
+@pytest.mark.parametrize("measure", [study.measure_op, draw.measure_shift], ids=["study", "draw"])
+def test_job_pickles_with_its_measurement(measure):
+    print(f"pickle a job measured by {measure.__name__}")
+    original = job(measure, "op", params=(("enable", TT.vdd),))
+    copy = pickle.loads(pickle.dumps(original))
+    assert copy == original
+    assert copy.measure is measure
+
+
 # one ngspice run
 
 def test_op_deck_runs(tmp_path):
     print("run the op deck on cm_first at tt")
-    result = study.execute(job("op", "op", params=(("enable", TT.vdd),), build=tmp_path))
+    result = runs.execute(job(study.measure_op, "op", params=(("enable", TT.vdd),), build=tmp_path))
     assert result["errors"] == []
     figures = result["figures"]
     assert 1.0 < figures["swing"] < 2.0

@@ -8,10 +8,11 @@ from pathlib import Path
 import numpy as np
 
 from spshift.benches import delay
-from spshift.benches import waveform as wf
+from spshift.benches.ngspice import Point
 from spshift.studies import candidates as registry
-from spshift.studies import study
-from spshift.studies.candidates import SetupError, StudyError
+from spshift.studies.candidates import SetupError
+from spshift.studies.points import POINTS
+from spshift.studies.runs import Job, markdown, read_waves
 
 DEFAULT_CANDIDATES = ("cm_fixed", "cm_second")
 SAMPLES = 100
@@ -28,8 +29,8 @@ TOP = 10
 # The draw's time step is finer than the delay deck's, so a 5 mV shift stands clear of step noise
 MAX_STEP = 5e-12
 
-MISMATCH_POINT = study.Point("tt", "mos_tt_mismatch", "res_typ_mismatch", "cap_typ", 1.20, 3.3, 25)
-NOMINAL_POINT = study.POINTS[0]
+MISMATCH_POINT = Point("tt", "mos_tt_mismatch", "res_typ_mismatch", "cap_typ", 1.20, 3.3, 25)
+NOMINAL_POINT = POINTS[0]
 KIT_MISMATCH = {"lv": "sg13g2_moslv_mismatch.lib", "hv": "sg13g2_moshv_mismatch.lib"}
 
 
@@ -79,14 +80,14 @@ def jobs(candidate, text, samples=SAMPLES):
     for group in ["all"] + groups_of(netlist):
         off = () if group == "all" else tuple(device.name for device in netlist.devices if device.model != group)
         for index in range(samples):
-            found.append(study.Job(candidate, text, MISMATCH_POINT, "draw", f"{group}_{index + 1:03d}", "draw.sp",
-                                   "draw", csparams=(("max_step", MAX_STEP),), seed=index + 1, mismatch_off=off))
-    found.append(study.Job(candidate, text, MISMATCH_POINT, "draw", "repeat_001", "draw.sp", "draw",
-                           csparams=(("max_step", MAX_STEP),), seed=1))
+            found.append(Job(candidate, text, MISMATCH_POINT, "draw", f"{group}_{index + 1:03d}", "draw.sp",
+                             measure_draw, csparams=(("max_step", MAX_STEP),), seed=index + 1, mismatch_off=off))
+    found.append(Job(candidate, text, MISMATCH_POINT, "draw", "repeat_001", "draw.sp", measure_draw,
+                     csparams=(("max_step", MAX_STEP),), seed=1))
     for device in netlist.of_models(registry.MOS_MODELS):
         name = device.name.lower()
-        found.append(study.Job(
-            candidate, text, NOMINAL_POINT, "sensitivity", name, "shift.sp", "shift",
+        found.append(Job(
+            candidate, text, NOMINAL_POINT, "sensitivity", name, "shift.sp", measure_shift,
             csparams=(("max_step", MAX_STEP),),
             names=(("shift_source", f"v.xdut.vshift_{name}"), ("shift_up", f"{SHIFT:g}"), ("shift_down", f"{-SHIFT:g}")),
             shifted=(device.name,)))
@@ -94,19 +95,16 @@ def jobs(candidate, text, samples=SAMPLES):
 
 
 def measure_draw(job, folder, log):
-    found = delay.measure(study.read_waves(folder, "draw.txt"), job.point.vdd, job.point.vddh, "a", "x")
+    found = delay.measure(read_waves(folder, "draw.txt"), job.point.vdd, job.point.vddh, "a", "x")
     return {"tplh": found["tplh"], "tphl": found["tphl"], "skew": found["skew"]}, []
 
 
 def measure_shift(job, folder, log):
     figures = {}
     for name in ("up", "down"):
-        found = delay.measure(study.read_waves(folder, f"{name}.txt"), job.point.vdd, job.point.vddh, "a", "x")
+        found = delay.measure(read_waves(folder, f"{name}.txt"), job.point.vdd, job.point.vddh, "a", "x")
         figures[f"skew_{name}"] = found["skew"]
     return figures, []
-
-
-MEASURES = {"draw": measure_draw, "shift": measure_shift}
 
 
 def statistics(samples):
@@ -161,7 +159,7 @@ def summarize(candidate, text, draw_jobs, results, sigmas=None):
     shifts = {}
     for job in draw_jobs:
         result = results[job]
-        if job.kind == "shift":
+        if job.measure is measure_shift:
             if result["errors"]:
                 raise SetupError(f"gate shift of {job.run} failed: {'; '.join(result['errors'])}")
             shifts[job.shifted[0]] = result["figures"]
@@ -223,14 +221,14 @@ def section(draw):
         f"draw repeats the samples with mismatch on for one device model only (mm_ok=0 on every other device). "
         f"The standard driver has no mismatch, and the largest time step is {MAX_STEP * 1e12:g} ps rather than the "
         f"delay deck's 20 ps, so that a {SHIFT * 1e3:g} mV shift below stands clear of time-step noise. " + undrawn_text + failed_text,
-        study.markdown(["Mismatch on", "Mean (ps)", "Sigma (ps)", "Worst (ps)", "Failed samples",
+        markdown(["Mismatch on", "Mean (ps)", "Sigma (ps)", "Worst (ps)", "Failed samples",
                         "Threshold root-sum-square (ps)"], rows),
         f"The threshold sensitivities come from a {SHIFT * 1e3:g} mV source in series with each gate, raised and "
         f"lowered at tt without mismatch, times the kit's threshold sigma delvto_mm / sqrt(m w l) of each device, "
         f"with delvto_mm read from sg13g2_moslv_mismatch.lib and sg13g2_moshv_mismatch.lib. A positive "
         f"sensitivity means that tpLH - tpHL grows with the device's threshold magnitude. These are the "
         f"{len(draw['top'])} largest contributions, which show where matching area pays.",
-        study.markdown(["Device", "Model", "Sensitivity (ps/mV)", "Threshold sigma (mV)", "Contribution (ps)"], top),
+        markdown(["Device", "Model", "Sensitivity (ps/mV)", "Threshold sigma (mV)", "Contribution (ps)"], top),
         f"The root-sum-square of the threshold contributions of {comparison['group']}, the MOS group with the "
         f"largest draw, is {comparison['rss'] * 1e12:.2f} ps against a draw of {comparison['draw'] * 1e12:.2f} ps, "
         f"a ratio of {comparison['ratio']:.2f}. The ratio must lie within {RATIO_BAND[0]:g} to {RATIO_BAND[1]:g}, "

@@ -10,7 +10,6 @@ import subprocess
 import sys
 import time
 import tomllib
-from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -20,47 +19,17 @@ from spshift.benches import clock, delay, ngspice
 from spshift.benches import waveform as wf
 from spshift.benches.datasheet import replace_section
 from spshift.studies import candidates as registry
+from spshift.studies import draw as drawing
 from spshift.studies.candidates import SetupError, StudyError
+from spshift.studies.points import GRID_CORNERS, GRID_STATES, GRID_TEMPS, GRID_VDD, GRID_VDDH, POINTS
+from spshift.studies.runs import BUILD, Job, markdown, read_waves, run_jobs
 
 ROOT = registry.ROOT
-BENCHES = ROOT / "benches" / "study"
-BUILD = ROOT / "build" / "study"
 DOC = ROOT / "doc" / "second_design.md"
 LIMITS = ROOT / "signoff" / "spshift.limits.toml"
 COMMAND = "python3 -m spshift.studies.study"
 SECTION_BEGIN = "<!-- study figures: begin, written by python3 -m spshift.studies.study -->"
 SECTION_END = "<!-- study figures: end -->"
-
-# Errors of one figure, as opposed to SetupError of the bench
-MEASURE_ERRORS = (StudyError, wf.BenchError)
-
-Point = ngspice.Point
-
-POINTS = (
-    Point("tt", "mos_tt", "res_typ", "cap_typ", 1.20, 3.3, 25),
-    Point("ss_hot", "mos_ss", "res_wcs", "cap_wcs", 1.08, 3.0, 125),
-    Point("ss_cold", "mos_ss", "res_wcs", "cap_wcs", 1.08, 3.0, -40),
-    Point("ss_cold_hv", "mos_ss", "res_wcs", "cap_wcs", 1.08, 3.3, -40),
-    Point("ff_cold", "mos_ff", "res_bcs", "cap_bcs", 1.32, 3.3, -40),
-    Point("ff_hot", "mos_ff", "res_bcs", "cap_bcs", 1.32, 3.3, 125),
-    Point("ff_low_cold", "mos_ff", "res_bcs", "cap_bcs", 1.32, 3.0, -40),
-    Point("ff_low_hot", "mos_ff", "res_bcs", "cap_bcs", 1.32, 3.0, 125),
-    Point("sf", "mos_sf", "res_typ", "cap_typ", 1.20, 3.3, 25),
-    Point("fs", "mos_fs", "res_typ", "cap_typ", 1.20, 3.3, 25),
-)
-
-# Settled thin-oxide grid, one deck per process corner
-GRID_CORNERS = (
-    Point("tt", "mos_tt", "res_typ", "cap_typ", 1.20, 3.3, 25),
-    Point("ss", "mos_ss", "res_wcs", "cap_wcs", 1.20, 3.3, 25),
-    Point("ff", "mos_ff", "res_bcs", "cap_bcs", 1.20, 3.3, 25),
-    Point("sf", "mos_sf", "res_typ", "cap_typ", 1.20, 3.3, 25),
-    Point("fs", "mos_fs", "res_typ", "cap_typ", 1.20, 3.3, 25),
-)
-GRID_VDD = (1.08, 1.32)
-GRID_VDDH = (3.0, 3.3)
-GRID_TEMPS = (-40, -20, 0, 20, 40, 60, 80, 100, 120, 125)
-GRID_STATES = ("a0", "a1")
 
 # Delay deck
 DELAY_VARIANTS = tuple(variant[0] for variant in delay.VARIANTS)
@@ -148,97 +117,7 @@ def read_limits(path=LIMITS, rows=ROWS):
     return found
 
 
-# runs
-
-@dataclass(frozen=True)
-class Job:
-    candidate: registry.Candidate
-    netlist: str
-    point: Point
-    place: str
-    run: str
-    deck: str
-    kind: str
-    params: tuple = ()
-    csparams: tuple = ()
-    names: tuple = ()
-    seed: int = 0
-    mismatch_off: tuple = ()
-    shifted: tuple = ()
-    build: Path = BUILD
-
-    @property
-    def folder(self):
-        return self.build / self.candidate.name / self.place / self.run
-
-
-def spice(value):
-    return f"{value:.9g}"
-
-
-def point_include(job):
-    extra = {key: spice(value) for key, value in job.params}
-    lines = [ngspice.point_include(job.point, extra).rstrip("\n")]
-    lines += [f".csparam {key}={spice(value)}" for key, value in job.csparams]
-    # A seed in .spiceinit does not reach the parameter parser of this ngspice, so the run's netlist sets it.
-    if job.seed:
-        lines.append(f".option seed={job.seed}")
-    return "\n".join(lines) + "\n"
-
-
-def control_names(job, netlist):
-    """Control-block variables: device vector prefixes, grid lists and the shifted source."""
-    candidate = job.candidate
-    roles = (("tail", candidate.tail), ("pair1", candidate.pair[0]), ("pair2", candidate.pair[1]),
-             ("cascode1", candidate.cascodes[0]), ("cascode2", candidate.cascodes[1]))
-    lines = [f'set {role} = "{netlist.device(name).vector}"' for role, name in roles]
-    lines.append("set grid_vdd = ( " + " ".join(spice(value) for value in GRID_VDD) + " )")
-    lines.append("set grid_vddh = ( " + " ".join(spice(value) for value in GRID_VDDH) + " )")
-    lines.append("set grid_temps = ( " + " ".join(f"{value:g}" for value in GRID_TEMPS) + " )")
-    lines += [f'set {key} = "{value}"' for key, value in job.names]
-    return "\n".join(lines) + "\n"
-
-
-def prepare(job):
-    folder = job.folder
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    ngspice.prepare_spiceinit(folder)
-    shutil.copy(BENCHES / job.deck, folder / "deck.sp")
-    netlist = registry.parse(job.netlist, job.candidate.name)
-    (folder / "cell.spice").write_text(registry.study_copy(
-        job.candidate, job.netlist, mismatch_off=job.mismatch_off, shifted=job.shifted))
-    (folder / "point.inc").write_text(point_include(job))
-    (folder / "names.ctl").write_text(control_names(job, netlist))
-    return folder
-
-
-def execute(job):
-    """Simulate and measure one job; return its figures and the errors of figures it could not measure."""
-    try:
-        folder = prepare(job)
-        log = ngspice.simulate(folder)
-        check_log(log)
-        figures, errors = measure_for(job.kind)(job, folder, log)
-    except MEASURE_ERRORS as error:
-        return {"figures": {}, "errors": [str(error)]}
-    return {"figures": figures, "errors": errors}
-
-
-def check_log(text):
-    """ngspice reports failed commands and analyses in its log and still exits 0."""
-    for line in text.splitlines():
-        stripped = line.strip()
-        if stripped.lower().startswith("error") or "timestep too small" in stripped.lower():
-            raise StudyError(f"ngspice: {stripped}")
-
-
 # measurements
-
-def read_waves(folder, name):
-    return wf.read_wrdata(Path(folder) / name)
-
 
 def node_name(net):
     """Deck node of a net of the cell under test, xdut in the op decks."""
@@ -548,80 +427,38 @@ def grid_temperatures(log):
     return found
 
 
-MEASURES = {
-    "op": measure_op,
-    "disabled": measure_disabled,
-    "delay": measure_delay,
-    "clock": measure_clock,
-    "sequence": measure_sequence,
-    "vdd_off": measure_vdd_off,
-    "enable": measure_enable,
-    "grid": measure_grid,
-}
-
-
-def measure_for(kind):
-    if kind not in MEASURES:
-        from spshift.studies import draw
-        return draw.MEASURES[kind]
-    return MEASURES[kind]
-
+# jobs
 
 def point_jobs(candidate, text, point):
     """Every run of one candidate at one point."""
     enable = candidate.enable
     jobs = [
-        Job(candidate, text, point, point.name, "op", "op.sp", "op", params=(("enable", point.vdd),)),
-        Job(candidate, text, point, point.name, "delay", "delay.sp", "delay", params=(("vddh_step", VDDH_STEP),)),
-        Job(candidate, text, point, point.name, "vdd_off", "vdd_off.sp", "vdd_off"),
-        Job(candidate, text, point, point.name, "vdd_loss", "vdd_loss.sp", "sequence",
+        Job(candidate, text, point, point.name, "op", "op.sp", measure_op, params=(("enable", point.vdd),)),
+        Job(candidate, text, point, point.name, "delay", "delay.sp", measure_delay, params=(("vddh_step", VDDH_STEP),)),
+        Job(candidate, text, point, point.name, "vdd_off", "vdd_off.sp", measure_vdd_off),
+        Job(candidate, text, point, point.name, "vdd_loss", "vdd_loss.sp", measure_sequence,
             params=(("loss_start", LOSS_START), ("ramp", LOSS_FALL)),
             csparams=(("max_step", LOSS_STEP), ("stop", LOSS_STOP))),
     ]
     for label, period in CLOCKS:
-        jobs.append(Job(candidate, text, point, point.name, f"clock_{label}", "clock.sp", "clock",
+        jobs.append(Job(candidate, text, point, point.name, f"clock_{label}", "clock.sp", measure_clock,
                         params=(("period", period),)))
     for label, ramp in RAMPS:
         for supply in ("vdd", "vddh"):
             jobs.append(Job(candidate, text, point, point.name, f"{supply}_ramp_{label}", f"{supply}_ramp.sp",
-                            "sequence", params=(("ramp", ramp),),
+                            measure_sequence, params=(("ramp", ramp),),
                             csparams=(("max_step", ramp / RAMP_STEPS), ("stop", 2 * ramp + RAMP_SETTLE))))
     if enable:
-        jobs.append(Job(candidate, text, point, point.name, "disabled", "op.sp", "disabled",
+        jobs.append(Job(candidate, text, point, point.name, "disabled", "op.sp", measure_disabled,
                         params=(("enable", 0.0),)))
-        jobs.append(Job(candidate, text, point, point.name, "enable", "enable.sp", "enable",
+        jobs.append(Job(candidate, text, point, point.name, "enable", "enable.sp", measure_enable,
                         params=(("en_fall", EN_FALL), ("en_edge", EN_EDGE)),
                         csparams=(("max_step", EN_STEP), ("stop", EN_STOP))))
     return jobs
 
 
 def grid_jobs(candidate, text):
-    return [Job(candidate, text, corner, "grid", corner.name, "grid.sp", "grid") for corner in GRID_CORNERS]
-
-
-def run_jobs(jobs, workers, progress=print):
-    """Run jobs in a process pool, longest kinds first; return {job: result}."""
-    order = sorted(jobs, key=job_weight, reverse=True)
-    results = {}
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        futures = {pool.submit(execute, job): job for job in order}
-        for future in as_completed(futures):
-            job = futures[future]
-            result = future.result()
-            results[job] = result
-            state = "done" if not result["errors"] else "failed: " + "; ".join(result["errors"])
-            progress(f"study: {job.candidate.name} {job.place} {job.run} {state}", flush=True)
-    return results
-
-
-def job_weight(job):
-    weights = {"grid": 60, "delay": 16, "enable": 10, "shift": 10, "draw": 5, "clock": 10}
-    weight = weights.get(job.kind, 2)
-    if job.run.endswith("100u"):
-        weight = 20
-    if job.run == "clock_100":
-        weight = 20
-    return weight
+    return [Job(candidate, text, corner, "grid", corner.name, "grid.sp", measure_grid) for corner in GRID_CORNERS]
 
 
 # judging
@@ -762,7 +599,7 @@ def collect(jobs, results):
     for job in jobs:
         result = results[job]
         place = merged.setdefault(job.candidate.name, {}).setdefault(job.place, {"figures": {}, "errors": []})
-        if job.kind == "grid":
+        if job.measure is measure_grid:
             place["figures"][job.run] = result["figures"].get("grid")
         else:
             place["figures"].update(result["figures"])
@@ -878,13 +715,6 @@ def figure_tables(report, points, enable):
     return tables
 
 
-def markdown(header, rows):
-    def line(cells):
-        return "| " + " | ".join(text.replace("|", "\\|") for text in cells) + " |"
-
-    return "\n".join([line(header), "|" + "---|" * len(header)] + [line(row) for row in rows])
-
-
 def text_table(header, rows):
     lines = [header] + rows
     widths = [max(len(row[column]) for row in lines) for column in range(len(header))]
@@ -962,8 +792,6 @@ def git_commit():
 
 def section(report, points, draws, command, commit):
     """Body of the generated section of doc/second_design.md."""
-    from spshift.studies import draw as drawing
-
     names = list(report)
     enable = any(registry.find(name).enable for name in names)
     parts = [f"These figures were written by `{command}` on commit {commit}. "
@@ -1107,8 +935,6 @@ def to_json(value):
 
 
 def main(argv=None):
-    from spshift.studies import draw as drawing
-
     parser = argparse.ArgumentParser(prog=COMMAND, description="ten-point study of the current-mode up-shifter candidates")
     parser.add_argument("--candidates", nargs="+", help="candidates to run (default: every registered one)")
     parser.add_argument("--points", nargs="+", help="points to run (default: all ten)")
