@@ -87,7 +87,8 @@ def clean_figures():
         figures.update({f"{name}_tplh": 400 * PS, f"{name}_tphl": 398 * PS, f"{name}_skew": 2 * PS})
     figures.update(dcd_500=0.1, dcd_100=0.05, step_tplh_pp=1 * PS, step_tphl_pp=1 * PS, swing=1.3, ivddh=100e-6,
                    pair_margin=0.1, tail_margin=0.1, cascode_margin=0.1, thin_max=1.2, vdd_off_thin_max=0.1,
-                   enable_x_share_a0=0.01, enable_x_share_a1=0.01, disabled_ivddh=1e-6, disabled_thick_max=3.0)
+                   enable_x_share_a0=0.01, enable_x_share_a1=0.01, disabled_ivddh=1e-6, disabled_thick_max=3.0,
+                   tail_share=0.95, load_tau=200 * PS)
     for run, _ in study.SEQUENCES:
         figures[f"{run}_x_share"] = 0.01
     return figures
@@ -121,6 +122,8 @@ LIMIT_CASES = [
     ("tail_margin", ("min", study.SATURATION_FLOOR), "tail VDS - vdss", (1,)),
     ("cascode_margin", ("min", study.SATURATION_FLOOR), "cascode VDS - vdss", (1,)),
     ("disabled_thick_max", ("max", study.THICK_OXIDE_RATING), "thick-oxide terminal voltage, EN low", (1,)),
+    ("tail_share", ("min", study.TAIL_SHARE_FLOOR), "least tail current while switching", (1,)),
+    ("load_tau", ("max", study.LOAD_TAU_CEILING), "load1 time constant", (1,)),
 ]
 
 
@@ -149,7 +152,7 @@ def test_clean_point_passes_every_check():
     print("judge a point whose figures pass every check")
     checks = study.judge_point(clean_figures(), LIMITS)
     assert all(item["pass"] for item in checks)
-    assert len(checks) == 39
+    assert len(checks) == 41
 
 
 @pytest.mark.parametrize("side, passes", [("inside", True), ("past", False)])
@@ -338,6 +341,169 @@ def test_ngspice_error_line_fails():
     print("check a log with an ngspice error line")
     with pytest.raises(StudyError, match="no such vector"):
         runs.check_log("Doing analysis\nError: no such vector v(x)\n")
+
+
+# VDD off
+
+def vdd_off_log(vc="1.300000e-01"):
+    """A log of benches/study/vdd_off.sp for SMALL."""
+    lines = ["STATE off", "a = 0.000000e+00", "x = 0.000000e+00", "vdd = 0.000000e+00", "vddh = 3.300000e+00",
+             "vss = 0.000000e+00", "xdut.inner = 1.200000e+00", "vvddh#branch = -1.000000e-07"]
+    if vc:
+        lines.append(f"xdut.vc = {vc}")
+    return "\n".join(lines + ["RESULT x 0.0", "RESULT vddh 3.3"]) + "\n"
+
+
+def test_vdd_off_figures():
+    print("measure a VDD-off log with VC at 0.13 V")
+    figures, _ = study.measure_vdd_off(job(study.measure_vdd_off, "vdd_off", candidate=SMALL, text=SMALL_NETLIST),
+                                       None, vdd_off_log())
+    assert figures["vdd_off_vc"] == pytest.approx(0.13)
+    assert figures["vdd_off_thin_max"] == pytest.approx(1.2)
+    assert figures["vdd_off_x_max"] == 0.0
+
+
+@pytest.mark.parametrize("vc, reason", [(None, "no VC"), ("0.13 V", "no VC")], ids=["missing", "garbled"])
+def test_vdd_off_without_vc_fails(vc, reason):
+    print(f"measure a VDD-off log whose VC line is {vc!r}")
+    with pytest.raises(StudyError, match=reason):
+        study.measure_vdd_off(job(study.measure_vdd_off, "vdd_off", candidate=SMALL, text=SMALL_NETLIST),
+                              None, vdd_off_log(vc))
+
+
+# switching
+
+SWITCH_STOP = 10e-9
+I0 = 100e-6
+LOAD_LOW = 1.87
+LOAD_HIGH = 3.28
+
+
+def switching_waves(folder, shares=None, tau=200 * PS, sign=1.0, stop=SWITCH_STOP, changes=None):
+    """Write the four files of benches/study/switching.sp, with the tail dipping to the given shares of I0."""
+    shares = shares or {}
+    time = np.linspace(0.0, stop, 2001)
+    edge_at = 1e-9
+    for ramp in ("fast", "slow"):
+        for edge in ("rise", "fall"):
+            first, last = (0.0, VDD) if edge == "rise" else (VDD, 0.0)
+            a = np.interp(time, [0.0, edge_at, edge_at + RAMP, stop], [first, first, last, last])
+            dip = shares.get((ramp, edge), 0.9)
+            tail = I0 * np.interp(time, [0.0, edge_at, edge_at + 50 * PS, edge_at + 200 * PS, stop],
+                                  [1.0, 1.0, dip, 1.0, 1.0])
+            late = np.clip(time - edge_at - 100 * PS, 0.0, None)
+            if edge == "fall":
+                load1 = LOAD_LOW + (LOAD_HIGH - LOAD_LOW) * (1 - np.exp(-late / tau))
+            else:
+                load1 = LOAD_HIGH - (LOAD_HIGH - LOAD_LOW) * (1 - np.exp(-late / tau))
+            waves = {"time": time, "v(a)": a, "v(xdut.load1)": load1, "tail_ids": sign * tail}
+            waves.update((changes or {}).get((ramp, edge), {}))
+            write_wrdata(folder / f"{edge}_{ramp}.txt", waves)
+
+
+def measure_switching(folder, log=f"RESULT stop_time {SWITCH_STOP:g}\n"):
+    return study.measure_switching(job(study.measure_switching, "switching"), folder, log)
+
+
+def test_switching_figures(tmp_path):
+    print("measure a tail dip to 90% and a load1 time constant of 200 ps")
+    switching_waves(tmp_path)
+    figures, errors = measure_switching(tmp_path)
+    assert errors == []
+    assert figures["tail_share"] == pytest.approx(0.9)
+    assert figures["tail_share_fast"] == pytest.approx(0.9)
+    assert figures["tail_share_slow"] == pytest.approx(0.9)
+    assert figures["load_tau"] == pytest.approx(200 * PS, abs=1 * PS)
+    assert failing(dict(clean_figures(), **{key: value for key, value in figures.items() if key != "tail_share_at"})) == []
+
+
+@pytest.mark.parametrize("deepest, other", [(("fast", "fall"), ("slow", "rise")), (("slow", "rise"), ("fast", "fall"))],
+                         ids=["fast_fall", "slow_rise"])
+def test_least_tail_share_in_both_orders(tmp_path, deepest, other):
+    print(f"measure tail dips to 60% at {deepest} and 80% at {other}")
+    switching_waves(tmp_path, shares={deepest: 0.6, other: 0.8})
+    figures, _ = measure_switching(tmp_path)
+    assert figures["tail_share"] == pytest.approx(0.6)
+    labels = {"fast": "20 ps ramp", "slow": "200 ps ramp", "rise": "A rising", "fall": "A falling"}
+    assert figures["tail_share_at"] == f"{labels[deepest[0]]}, {labels[deepest[1]]}"
+    assert figures[f"tail_share_{deepest[0]}"] == pytest.approx(0.6)
+    assert figures[f"tail_share_{other[0]}"] == pytest.approx(0.8)
+    assert failing(dict(clean_figures(), tail_share=figures["tail_share"])) == ["least tail current while switching"]
+
+
+def test_tail_share_of_a_p_channel_tail(tmp_path):
+    print("measure a p-channel tail, whose ids is negative")
+    switching_waves(tmp_path, shares={("slow", "fall"): 0.75}, sign=-1.0)
+    pmos_tail = registry.Candidate("small", restoring=("inner", "inner"), drivers=("inner",), tail="XM2")
+    figures, _ = study.measure_switching(job(study.measure_switching, "switching", candidate=pmos_tail,
+                                             text=SMALL_NETLIST), tmp_path, f"RESULT stop_time {SWITCH_STOP:g}\n")
+    assert figures["tail_share"] == pytest.approx(0.75)
+
+
+@pytest.mark.parametrize("tau, passes", [(279 * PS, True), (281 * PS, False)])
+def test_load_time_constant_near_its_ceiling(tmp_path, tau, passes):
+    print(f"measure a load1 time constant of {tau * 1e12:.0f} ps")
+    switching_waves(tmp_path, tau=tau)
+    figures, _ = measure_switching(tmp_path)
+    assert figures["load_tau"] == pytest.approx(tau, abs=0.5 * PS)
+    assert failing(dict(clean_figures(), load_tau=figures["load_tau"])) == ([] if passes else ["load1 time constant"])
+
+
+def test_switching_files_fail(tmp_path):
+    print("measure a switching run whose 200 ps falling edge has no file, then a garbled one")
+    switching_waves(tmp_path)
+    (tmp_path / "fall_slow.txt").unlink()
+    with pytest.raises(wf.BenchError, match="no waveform file"):
+        measure_switching(tmp_path)
+    (tmp_path / "fall_slow.txt").write_text((CASES / "sequence_garbled.txt").read_text())
+    with pytest.raises(wf.BenchError, match="unparsed value"):
+        measure_switching(tmp_path)
+
+
+@pytest.mark.parametrize("case, reason", [
+    ("stopped_early", "ends at"),
+    ("no_stop_time", "missing results: stop_time"),
+    ("a_not_settled", "A runs from 0.000 V to 1.200 V in fall_fast.txt"),
+    ("no_tail_current", "no settled tail current in rise_slow.txt"),
+    ("load1_short", "load1 at 90% of its swing is never crossed"),
+    ("load1_inverted", "does not rise when A falls"),
+])
+def test_switching_run_fails(tmp_path, case, reason):
+    print(f"measure a switching run with {case}")
+    log = f"RESULT stop_time {SWITCH_STOP:g}\n"
+    time = np.linspace(0.0, SWITCH_STOP, 2001)
+    if case == "stopped_early":
+        switching_waves(tmp_path, stop=SWITCH_STOP / 2)
+    elif case == "no_stop_time":
+        switching_waves(tmp_path)
+        log = "RESULT end_time 1e-08\n"
+    elif case == "a_not_settled":
+        rising = np.interp(time, [0.0, 1e-9, 1e-9 + RAMP, SWITCH_STOP], [0.0, 0.0, VDD, VDD])
+        switching_waves(tmp_path, changes={("fast", "fall"): {"v(a)": rising}})
+    elif case == "no_tail_current":
+        switching_waves(tmp_path, changes={("slow", "rise"): {"tail_ids": np.zeros_like(time)}})
+    elif case == "load1_short":
+        short = LOAD_LOW + 0.8 * (LOAD_HIGH - LOAD_LOW) * np.clip((time - 1e-9) / 1e-9, 0.0, 1.0)
+        switching_waves(tmp_path, changes={("fast", "fall"): {"v(xdut.load1)": short}})
+    else:
+        switching_waves(tmp_path, changes={("fast", "rise"): {"v(xdut.load1)": np.full_like(time, LOAD_LOW - 0.1)}})
+    with pytest.raises(runs.MEASURE_ERRORS, match=reason):
+        measure_switching(tmp_path, log)
+
+
+def test_switching_deck_writes_what_is_measured():
+    print("compare the wrdata and alter lines of benches/study/switching.sp with measure_switching")
+    deck = (BENCHES / "switching.sp").read_text().splitlines()
+    written = [line.split()[1:] for line in deck if line.startswith("wrdata")]
+    assert sorted(row[0] for row in written) == sorted(f"{edge}_{ramp}.txt" for ramp in ("fast", "slow")
+                                                        for edge in ("rise", "fall"))
+    assert all(row[1:] == ["v(a)", "v(xdut.load1)", "tail_ids"] for row in written)
+
+    # every transient follows an alter that sets where A starts
+    commands = [line.split()[0] for line in deck if line.split() and line.split()[0] in ("alter", "tran", "wrdata")]
+    assert commands == ["alter", "tran", "wrdata"] * 4
+    starts = [line.split("= [ ")[1].split()[0] for line in deck if line.startswith("alter")]
+    assert starts == ["0", "$&vdd_level", "0", "$&vdd_level"]
 
 
 # grid
@@ -564,6 +730,11 @@ def test_job_pickles_with_its_measurement(measure):
 
 # one ngspice run
 
+def rppd_resistance(w, l, bends):
+    """Kit rppd value at the typical sheet resistance, in ohms (w and l in metres)."""
+    return 70e-6 / w + 260.0 * ((bends + 1) * l + (1.081 * (w + 6e-9) + 0.18e-6) * bends) / (w + 6e-9)
+
+
 def test_op_deck_runs(tmp_path):
     print("run the op deck on cm_first at tt")
     result = runs.execute(job(study.measure_op, "op", params=(("enable", TT.vdd),), build=tmp_path))
@@ -572,6 +743,32 @@ def test_op_deck_runs(tmp_path):
     assert 1.0 < figures["swing"] < 2.0
     assert figures["pair_margin"] > 0
     assert (tmp_path / "cm_first" / "tt" / "op" / "ngspice.log").is_file()
+
+    # swing against I0 times the drawn RL1
+    load = registry.parse(FIRST_NETLIST, "cm_first").device("XRL1")
+    expected = figures["i0"] * rppd_resistance(load.number("w"), load.number("l"), load.number("b"))
+    print(f"swing {figures['swing']:.4f} V, I0 x RL1 {expected:.4f} V")
+    assert figures["swing"] == pytest.approx(expected, rel=0.03)
+
+
+def test_switching_deck_runs(tmp_path):
+    print("run the switching deck on cm_first at tt, 3 ns a transient")
+    result = runs.execute(job(study.measure_switching, "switching", build=tmp_path,
+                              csparams=(("max_step", study.SWITCH_STEP), ("stop", 3e-9))))
+    assert result["errors"] == []
+    figures = result["figures"]
+    print(f"least tail share {figures['tail_share']:.3f} at {figures['tail_share_at']}, "
+          f"load1 time constant {figures['load_tau'] * 1e12:.0f} ps")
+    assert 0.9 < figures["tail_share"] < 1.0
+    assert 200 * PS < figures["load_tau"] < 400 * PS
+
+    # the falling edge starts where the rising edge settled
+    folder = tmp_path / "cm_first" / "tt" / "switching"
+    rise = wf.read_wrdata(folder / "rise_fast.txt")
+    fall = wf.read_wrdata(folder / "fall_fast.txt")
+    assert fall["v(a)"][0] == pytest.approx(TT.vdd)
+    assert fall["v(xdut.load1)"][0] == pytest.approx(rise["v(xdut.load1)"][-1], abs=5e-3)
+    assert fall["tail_ids"][0] == pytest.approx(rise["tail_ids"][-1], rel=1e-3)
 
 
 # Mismatch groups

@@ -21,7 +21,8 @@ BUILD = ROOT / "build" / "study"
 MEASURE_ERRORS = (StudyError, wf.BenchError)
 
 # Relative run time of each deck, so that the pool starts the longest runs first
-DECK_WEIGHTS = {"grid.sp": 60, "delay.sp": 16, "enable.sp": 10, "shift.sp": 10, "clock.sp": 10, "draw.sp": 5}
+DECK_WEIGHTS = {"grid.sp": 60, "delay.sp": 16, "enable.sp": 10, "shift.sp": 10, "clock.sp": 10, "draw.sp": 5,
+                "switching.sp": 5}
 
 
 @dataclass(frozen=True)

@@ -59,9 +59,17 @@ EN_WAIT = 1e-6
 EN_STOP = EN_FALL + 3e-6
 EN_STEP = 2e-9
 
+# Switching deck: one transient per edge of A, ramp labels as in the delay deck
+SWITCH_RAMPS = (("fast", "20 ps"), ("slow", "200 ps"))
+SWITCH_EDGES = (("rise", "A rising"), ("fall", "A falling"))
+SWITCH_STOP = 10e-9
+SWITCH_STEP = 2e-12
+
 # Process ratings and bench floors
 THICK_OXIDE_RATING = 3.3
 SATURATION_FLOOR = 0.0
+TAIL_SHARE_FLOOR = 0.70
+LOAD_TAU_CEILING = 0.28e-9
 
 # rppd geometry of the kit model: segment spacing ps and head length lhead
 RPPD_SPACING = 0.18e-6
@@ -305,7 +313,11 @@ def run_end(log):
 
 def read_to_end(folder, name, log):
     """Waveforms of a run that must reach the stop time its log reports."""
-    stop = run_end(log)
+    return read_until(folder, name, run_end(log))
+
+
+def read_until(folder, name, stop):
+    """Waveforms that must reach the stop time."""
     waves = read_waves(folder, name)
     last = wf.vector(waves, "time")[-1]
     if last < stop * (1 - 1e-9):
@@ -351,10 +363,63 @@ def measure_vdd_off(job, folder, log):
     if "off" not in states:
         raise StudyError("no node voltages in the VDD-off log")
     voltages = ngspice.parse_node_voltages(states["off"])
+    if "xdut.vc" not in voltages:
+        raise StudyError("no VC in the VDD-off log")
     value, device, pair = largest_terminal_voltage(netlist.of_models(registry.THIN_OXIDE_MODELS), voltages)
     x_max, share = output_share(np.array([0.0]), np.array([results["x"]]), np.array([results["vddh"]]))
-    return {"vdd_off_x_max": x_max, "vdd_off_x_share": share,
+    return {"vdd_off_x_max": x_max, "vdd_off_x_share": share, "vdd_off_vc": voltages["xdut.vc"],
             "vdd_off_thin_max": value, "vdd_off_thin_max_at": f"{device} {pair}"}, []
+
+
+def measure_switching(job, folder, log):
+    """Least tail current over its settled value while A switches, and the time constant of load1."""
+    netlist = registry.parse(job.netlist, job.candidate.name)
+    sign = direction(netlist.device(job.candidate.tail))
+    stop = ngspice.parse_results(log, ("stop_time",))["stop_time"]
+    vdd = job.point.vdd
+    waves = {}
+    shares = {}
+
+    # tail current of every edge against its value at the operating point
+    for ramp, _ in SWITCH_RAMPS:
+        for edge, _ in SWITCH_EDGES:
+            name = f"{edge}_{ramp}.txt"
+            found = read_until(folder, name, stop)
+            a = wf.vector(found, "v(a)")
+            first, last = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+            if abs(a[0] - first) > 0.1 * vdd or abs(a[-1] - last) > 0.1 * vdd:
+                raise StudyError(f"A runs from {a[0]:.3f} V to {a[-1]:.3f} V in {name}, "
+                                 f"{first:g} V to {last:g} V expected")
+            tail = sign * wf.vector(found, "tail_ids")
+            if tail[0] <= 0:
+                raise StudyError(f"no settled tail current in {name}")
+            shares[ramp, edge] = float(np.min(tail) / tail[0])
+            waves[ramp, edge] = found
+    figures = {f"tail_share_{ramp}": min(shares[ramp, edge] for edge, _ in SWITCH_EDGES) for ramp, _ in SWITCH_RAMPS}
+    ramp, edge = min(shares, key=shares.get)
+    figures["tail_share"] = shares[ramp, edge]
+    figures["tail_share_at"] = f"{dict(SWITCH_RAMPS)[ramp]} ramp, {dict(SWITCH_EDGES)[edge]}"
+
+    # load1 rises after A falls, between the levels of the two operating points
+    fall = waves["fast", "fall"]
+    load1 = wf.vector(fall, "v(xdut.load1)")
+    low = load1[0]
+    high = wf.vector(waves["fast", "rise"], "v(xdut.load1)")[0]
+    if high <= low:
+        raise StudyError(f"load1 is {high:.3f} V with A low and {low:.3f} V with A high, so it does not rise when A falls")
+    time_axis = wf.vector(fall, "time")
+    ten = first_rise(time_axis, load1, low + 0.1 * (high - low), 0.0, "load1 at 10% of its swing")
+    ninety = first_rise(time_axis, load1, low + 0.9 * (high - low), ten, "load1 at 90% of its swing")
+    figures["load_tau"] = (ninety - ten) / math.log(9)
+    return figures, []
+
+
+def first_rise(time_axis, values, level, after, name):
+    """Time of the first rising crossing of a level after a moment."""
+    for crossing in wf.crossings(time_axis, values, level):
+        if crossing.rising and crossing.time > after:
+            return crossing.time
+    raise StudyError(f"{name} is never crossed rising after {after:.4g} s")
 
 
 def measure_disabled(job, folder, log):
@@ -436,6 +501,8 @@ def point_jobs(candidate, text, point):
         Job(candidate, text, point, point.name, "op", "op.sp", measure_op, params=(("enable", point.vdd),)),
         Job(candidate, text, point, point.name, "delay", "delay.sp", measure_delay, params=(("vddh_step", VDDH_STEP),)),
         Job(candidate, text, point, point.name, "vdd_off", "vdd_off.sp", measure_vdd_off),
+        Job(candidate, text, point, point.name, "switching", "switching.sp", measure_switching,
+            csparams=(("max_step", SWITCH_STEP), ("stop", SWITCH_STOP))),
         Job(candidate, text, point, point.name, "vdd_loss", "vdd_loss.sp", measure_sequence,
             params=(("loss_start", LOSS_START), ("ramp", LOSS_FALL)),
             csparams=(("max_step", LOSS_STEP), ("stop", LOSS_STOP))),
@@ -516,6 +583,13 @@ def judge_point(figures, limits):
             checks.append(check(f"{label} VDS - vdss", figures[key], SATURATION_FLOOR, "V", "min"))
     if have("thin_max"):
         checks.append(row_check("thin-oxide terminal voltage", figures["thin_max"], limits["cm_x1_thin_vdd_off"]))
+
+    # switching from a settled start
+    if have("tail_share"):
+        checks.append(check("least tail current while switching", 100 * figures["tail_share"],
+                            100 * TAIL_SHARE_FLOOR, "%", "min"))
+    if have("load_tau"):
+        checks.append(check("load1 time constant", figures["load_tau"] * 1e12, LOAD_TAU_CEILING * 1e12, "ps", "max"))
 
     # sequencing
     for run, label in SEQUENCES:
@@ -697,10 +771,14 @@ def figure_tables(report, points, enable):
         [(key, 1, "{:+.3f}") for key in ("pair_margin", "tail_margin", "cascode_margin")])
     add("Off-side pair drain and thin oxide", "off-side drain / largest thin-oxide terminal voltage (V)",
         [("off_drain", 1, "{:.3f}"), ("thin_max", 1, "{:.3f}")])
+    add("Switching from a settled start",
+        "least tail current over settled, 20 ps / 200 ps ramp (%) / load1 time constant (ps)",
+        [("tail_share_fast", 100, "{:.1f}"), ("tail_share_slow", 100, "{:.1f}"), ("load_tau", 1e12, "{:.0f}")])
     for run, label in SEQUENCES:
         add(f"Sequencing, {label}", "largest X (V) / largest X over VDDH (%)",
             [(f"{run}_x_max", 1, "{:.3f}"), (f"{run}_x_share", 100, "{:.1f}", "not judged")])
-    add("Thin oxide with VDD off", "largest thin-oxide terminal voltage (V)", [("vdd_off_thin_max", 1, "{:.3f}")])
+    add("Thin oxide with VDD off", "largest thin-oxide terminal voltage / VC (V)",
+        [("vdd_off_thin_max", 1, "{:.3f}"), ("vdd_off_vc", 1, "{:.3f}")])
     if enable:
         add("Enable variant, EN high", "tpLH / tpHL, standard driver, 20 fF (ps)",
             [("drive20_tplh", 1e12, "{:.0f}"), ("drive20_tphl", 1e12, "{:.0f}")], True)
@@ -724,7 +802,7 @@ def text_table(header, rows):
 def summary_rows(report, points):
     """One line per candidate and point with the worst of each figure group."""
     header = ["candidate", "point", "tpLH ps", "tpHL ps", "skew ps", "dcd500 %", "dcd100 %", "dLH pp ps",
-              "dHL pp ps", "IVDDH uA", "swing V", "margin V", "seq %", "thin V", "misses"]
+              "dHL pp ps", "IVDDH uA", "swing V", "margin V", "seq %", "thin V", "tail %", "tau ps", "misses"]
     rows = []
     for name, entry in report.items():
         for point in points:
@@ -743,7 +821,8 @@ def summary_rows(report, points):
                 fmt(figures.get("step_tplh_pp"), 1e12, "{:.1f}"), fmt(figures.get("step_tphl_pp"), 1e12, "{:.1f}"),
                 fmt(figures.get("ivddh"), 1e6, "{:.1f}"), fmt(figures.get("swing"), 1, "{:.3f}"),
                 fmt(min_present(margins), 1, "{:+.3f}"), fmt(max_present(shares), 100, "{:.1f}"),
-                fmt(figures.get("thin_max"), 1, "{:.3f}"), str(misses),
+                fmt(figures.get("thin_max"), 1, "{:.3f}"), fmt(figures.get("tail_share"), 100, "{:.1f}"),
+                fmt(figures.get("load_tau"), 1e12, "{:.0f}"), str(misses),
             ])
     return header, rows
 
@@ -819,6 +898,8 @@ def section(report, points, draws, command, commit):
         ["clock", "50% clock at 500 MHz and 100 MHz through the standard driver into 20 fF, "
                   f"{clock.SETTLE_PERIODS} periods to settle and {clock.MEASURED_PERIODS} measured"],
         ["op", "operating points with A low and A high"],
+        ["switching", "A rising from its settled low and falling from its settled high, one transient per edge, "
+                      "ideal ramps of 20 ps and 200 ps (20% to 80%) into 5 fF"],
         ["vdd_off", "operating point with VDDH on, VDD, A and EN at 0 V"],
         ["vdd_ramp", "VDDH on, A low, VDD ramped from 0 V in 1 us and in 100 us, EN following VDD"],
         ["vddh_ramp", "VDD, A and EN at 0 V, VDDH ramped from 0 V in 1 us and in 100 us"],
@@ -840,7 +921,11 @@ def section(report, points, draws, command, commit):
         f"conducts and the ratio means nothing. The signoff ripple bench puts a 10 MHz sine on VDDH, while "
         f"this study steps VDDH by {VDDH_STEP:g} V at DC, and the peak-to-peak delay change over the three "
         f"VDDH values is judged against the ripple rows. Saturation margins use the vdss operating-point value "
-        f"of the PSP model. The thick-oxide rating of {THICK_OXIDE_RATING:g} V is the process specification's."))
+        f"of the PSP model. The thick-oxide rating of {THICK_OXIDE_RATING:g} V is the process specification's. "
+        f"The least tail current while A switches must stay at least {TAIL_SHARE_FLOOR:.0%} of its value at the "
+        f"operating point before the edge (finding R4 of the design review), and the time constant of load1, "
+        f"its 10% to 90% rise after A falls with the 20 ps ramp over ln 9, at most {LOAD_TAU_CEILING * 1e12:.0f} ps "
+        f"(the plan's load-node row). Neither is a row of the specification."))
 
     # figure tables
     tables = figure_tables(report, points, enable)
