@@ -12,7 +12,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/spshift_site.lef
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all gds lef netlists extract views template-check test check signoff handcheck datasheet prelayout clean
+.PHONY: all gds lef netlists extract views template-check test check signoff handcheck datasheet clean
 
 all: netlists gds lef extract
 
@@ -49,10 +49,6 @@ extract: gds
 views: lef netlists
 	cp build/lef/*.lef lef/
 	cp build/netlists/*.spice netlists/
-
-# Pre-layout bench of the current-mode shifter
-prelayout:
-	$(PYTHON) -m spshift.prelayout
 
 # Ten-point study of the current-mode candidates, every registered one unless CANDIDATES lists some
 STUDY_WORKERS ?= $(shell n=$$(nproc); echo $$(( n < 8 ? n : 8 )))

@@ -751,6 +751,24 @@ def test_op_deck_runs(tmp_path):
     assert figures["swing"] == pytest.approx(expected, rel=0.03)
 
 
+@pytest.mark.parametrize("fault", ["no_kit", "ngspice_failed"])
+def test_run_that_cannot_simulate_is_an_error(tmp_path, monkeypatch, fault):
+    print(f"run the op deck with {fault}")
+    if fault == "no_kit":
+        monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    else:
+        def broken(folder):
+            raise wf.BenchError(f"ngspice exited with 1 in {folder.name}")
+
+        monkeypatch.setattr(runs.ngspice, "simulate", broken)
+    result = runs.execute(job(study.measure_op, "op", params=(("enable", TT.vdd),), build=tmp_path))
+    assert result["figures"] == {}
+    assert len(result["errors"]) == 1
+    merged = study.collect([job(study.measure_op, "op")], {job(study.measure_op, "op"): result})
+    report = study.evaluate([FIRST], {"cm_first": FIRST_NETLIST}, merged, LIMITS, [TT])
+    assert [row[:2] for row in study.unmeasured(report)][0] == ["cm_first", "tt"]
+
+
 def test_switching_deck_runs(tmp_path):
     print("run the switching deck on cm_first at tt, 3 ns a transient")
     result = runs.execute(job(study.measure_switching, "switching", build=tmp_path,

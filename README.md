@@ -26,7 +26,7 @@ Then two commands do all the work:
 | `make` | writes the schematic netlists with xschem, draws every cell with KLayout, writes the LEF views and extracts every cell with `signoff extract` |
 | `make check` | runs the unit tests and the template check, then `signoff run signoff/spshift.toml` on what `make` built, then the hand checks |
 
-Only a `signoff run` whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints on every run. `make check` ends with `make handcheck`, which compares the delay, clock and ripple figures of the signoff run at tt with second simulations (the decks in `benches/handcheck/`). `make views` copies the rebuilt LEF and netlists over the committed ones after a change, `make prelayout` runs the pre-layout bench of the current-mode shifter, `make study` runs the candidates of its second design at ten points (below), and `make datasheet` runs the delay, slew, clock and ripple benches on the schematic netlists and writes the extracted and pre-layout figures of the last `make check` into `doc/datasheet.md`.
+Only a `signoff run` whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints on every run. `make check` ends with `make handcheck`, which compares the delay, clock and ripple figures of the signoff run at tt with second simulations (the decks in `benches/handcheck/`). `make views` copies the rebuilt LEF and netlists over the committed ones after a change, `make study` runs the candidates of the second design of the current-mode shifter at ten points (below), and `make datasheet` runs the delay, slew, clock and ripple benches on the schematic netlists and writes the extracted and pre-layout figures of the last `make check` into `doc/datasheet.md`.
 
 ## Benches
 

@@ -152,70 +152,7 @@ The two listed misses are properties of the drawn cell, not of the benches. Its 
 
 ### Pre-layout figures
 
-<!-- pre-layout figures: begin, written by python3 -m spshift.prelayout -->
-
-These figures come from `python3 -m spshift.prelayout` on the schematic netlist `netlists/sp_lsup_cm_x1.spice`, before extraction. The points, stimuli and limits of that bench are described in `doc/prelayout.md`.
-
-| figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | ff_low_cold | ff_low_hot | ss_high_cold |
-|---|---|---|---|---|---|---|---|---|
-| I0 (uA) | 100.5 | 72.2 | 71.9 | 137.0 | 129.4 | 137.0 | 129.3 | 71.9 |
-| load low (V) | 1.871 | 1.851 | 1.890 | 1.557 | 1.605 | 1.257 | 1.306 | 2.190 |
-| load high (V) | 3.281 | 2.986 | 2.990 | 3.274 | 3.273 | 2.974 | 2.973 | 3.290 |
-| swing (V) | 1.410 | 1.136 | 1.100 | 1.718 | 1.668 | 1.718 | 1.668 | 1.100 |
-| load1 time constant (ps) | 222 | 264 | 237 | 195 | 219 | 199 | 224 | 233 |
-| VC (V) | 1.730 | 1.630 | 1.536 | 1.837 | 1.944 | 1.840 | 1.947 | 1.535 |
-| pair VDS - vdss (V) | +0.068 | +0.071 | +0.069 | +0.061 | +0.054 | +0.056 | +0.047 | +0.072 |
-| cascode VDS - vdss (V) | +0.932 | +0.969 | +1.183 | +0.519 | +0.392 | +0.221 | +0.095 | +1.480 |
-| off-side pair drain (V) | 0.967 | 0.912 | 0.735 | 1.065 | 1.243 | 1.064 | 1.241 | 0.737 |
-| static VDDH current (uA) | 140.0 | 95.9 | 91.8 | 196.1 | 188.1 | 194.8 | 187.2 | 93.0 |
-| tpLH 5 fF, 20 ps (ps) | 1144 | 1803 | 1762 | 785 | 1013 | 800 | 1040 | 1764 |
-| tpHL 5 fF, 20 ps (ps) | 1133 | 1801 | 1772 | 781 | 1009 | 798 | 1039 | 1748 |
-| tpLH 20 fF, 20 ps (ps) | 1192 | 1880 | 1814 | 821 | 1067 | 840 | 1101 | 1812 |
-| tpHL 20 fF, 20 ps (ps) | 1181 | 1876 | 1823 | 817 | 1063 | 837 | 1098 | 1795 |
-| tpLH 5 fF, 200 ps (ps) | 1189 | 1851 | 1817 | 823 | 1046 | 838 | 1073 | 1820 |
-| tpHL 5 fF, 200 ps (ps) | 1176 | 1845 | 1825 | 819 | 1039 | 836 | 1069 | 1801 |
-| tpLH 20 fF, 200 ps (ps) | 1237 | 1928 | 1870 | 859 | 1101 | 878 | 1134 | 1867 |
-| tpHL 20 fF, 200 ps (ps) | 1225 | 1920 | 1876 | 855 | 1093 | 875 | 1128 | 1848 |
-| tpLH - tpHL 5 fF, 20 ps (ps) | +11 | +2 | -10 | +4 | +4 | +2 | +1 | +16 |
-| tpLH - tpHL 20 fF, 20 ps (ps) | +12 | +4 | -9 | +4 | +5 | +3 | +2 | +17 |
-| tpLH - tpHL 5 fF, 200 ps (ps) | +12 | +6 | -7 | +4 | +7 | +2 | +4 | +19 |
-| tpLH - tpHL 20 fF, 200 ps (ps) | +13 | +8 | -6 | +4 | +8 | +3 | +6 | +20 |
-| worst delay (ps) | 1237 | 1928 | 1876 | 859 | 1101 | 878 | 1134 | 1867 |
-| duty-cycle distortion, 500 MHz (%) | +2.9 | +42.7 | +86.1 | +0.9 | +2.4 | +1.1 | +2.7 | +61.4 |
-| duty-cycle distortion, 100 MHz (%) | -0.26 | -0.11 | +0.15 | -0.09 | -0.11 | -0.07 | -0.06 | -0.37 |
-| tpLH change, VDDH -0.1 to +0.1 V (ps) | 12.6 | 20.2 | 4.5 | 10.4 | 18.9 | 14.7 | 26.0 | 1.0 |
-| tpHL change, VDDH -0.1 to +0.1 V (ps) | 13.6 | 24.0 | 21.7 | 11.0 | 19.5 | 16.2 | 31.8 | 16.0 |
-| X high after rise (V) | 3.300 | 3.000 | 3.000 | 3.300 | 3.300 | 3.000 | 3.000 | 3.300 |
-| X low after fall (V) | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| least tail current / I0 | 0.971 | 0.969 | 0.968 | 0.964 | 0.975 | 0.964 | 0.975 | 0.968 |
-| X max, VDDH ramp, VDD off (V) | 0.163 | 0.157 | 0.188 | 0.161 | 0.144 | 0.157 | 0.144 | 0.188 |
-| X max, VDD ramp 1 us (V) | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| X max, VDD ramp 100 us (V) | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| X before VDD loss (V) | 3.300 | 3.000 | 3.000 | 3.300 | 3.300 | 3.000 | 3.000 | 3.300 |
-| X max after VDD loss (V) | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| VC with VDD off (V) | 0.130 | 0.116 | 0.242 | 0.265 | 0.091 | 0.244 | 0.086 | 0.246 |
-| thin-oxide max with VDD off (V) | 0.005 | 0.031 | 0.047 | 0.030 | 0.009 | 0.017 | 0.008 | 0.053 |
-| result | FAIL | FAIL | FAIL | FAIL | FAIL | FAIL | FAIL | FAIL |
-
-Misses of the pre-layout bench:
-
-- tt: delay = 1.237e-09, limit <= 5e-10
-- tt: dcd_500 = 0.02898, limit <= 0.01
-- ss_hot: delay = 1.928e-09, limit <= 5e-10
-- ss_hot: dcd_500 = 0.4274, limit <= 0.01
-- ss_cold: delay = 1.876e-09, limit <= 5e-10
-- ss_cold: dcd_500 = 0.8612, limit <= 0.01
-- ff_cold: delay = 8.592e-10, limit <= 5e-10
-- ff_hot: delay = 1.101e-09, limit <= 5e-10
-- ff_hot: dcd_500 = 0.02449, limit <= 0.01
-- ff_low_cold: delay = 8.778e-10, limit <= 5e-10
-- ff_low_cold: dcd_500 = 0.01075, limit <= 0.01
-- ff_low_hot: delay = 1.134e-09, limit <= 5e-10
-- ff_low_hot: dcd_500 = 0.02682, limit <= 0.01
-- ss_high_cold: delay = 1.867e-09, limit <= 5e-10
-- ss_high_cold: dcd_500 = 0.6139, limit <= 0.01
-
-<!-- pre-layout figures: end -->
+The pre-layout figures of the drawn first design are those of candidate cm_first in the document "Second design of the current-mode restoring stage" (`doc/second_design.md`). `make study` runs that candidate, a copy of `xschem/sp_lsup_cm_x1.sch`, at ten points with wiring capacitance standing in for layout.
 
 ## Sign-off state
 
