@@ -29,17 +29,17 @@ Findings of the first review
      - With VC = 1.8 V the off-side thin-oxide drain floats to 1.45 V to 1.50 V at ss and 125 C, while the on-side pair is in triode at ff and -40 C.
      - serious
      - A bleed of about 2 uA on each pair drain keeps the off cascode on, and VC comes from a replica of the tail node.
-     - The pre-layout bench (``make prelayout``) reports the on-side saturation margin and the off-side drain at every point. The headroom rows after extraction are not written yet (pending).
+     - The study's run of cm_first (``python3 -m spshift.studies.study --candidates cm_first --no-draw --no-doc`` on commit f30dec1) judges the saturation margins of the on-side pair, the tail and the cascode at ten points, and the least are +0.047 V, +0.028 V and +0.095 V. The off-side drain is reported (at most 1.243 V, at ff_hot) and held to 1.65 V through the largest thin-oxide terminal voltage of both input states. The headroom rows after extraction are not written yet (pending).
    * - R4
      - On a falling input edge both pair gates are low for a moment and the tail current falls to 1% to 22% of I0.
      - serious
      - The pair is driven from matched internal gates whose edges overlap high.
-     - The pre-layout bench reports the least tail current while switching at both slew ends. After extraction, the delay bench of ``signoff run`` reports the least gate drive of the pair (the larger of AP and AN over VDD, figures ``gate_overlap_*``) while A switches, for the standard driver and for 20 ps and 200 ps ramps, at tt, ss, ss_cold_hv, sf and fs and at -40 C. The least tail current itself after extraction waits for the headroom table (pending).
+     - The study's switching run of cm_first times each edge of A from a settled operating point, with 20 ps and 200 ps ramps, and judges the least tail current against 70% of its settled value. In its run on commit f30dec1 it is at least 95.2% (ff_cold, 200 ps ramp) at all ten points. After extraction, the delay bench of ``signoff run`` reports the least gate drive of the pair (the larger of AP and AN over VDD, figures ``gate_overlap_*``) while A switches, for the standard driver and for 20 ps and 200 ps ramps, at tt, ss, ss_cold_hv, sf and fs and at -40 C. The least tail current itself after extraction waits for the headroom table (pending).
    * - R5
      - With VDD off and VDDH on, both load nodes sit at VDDH and the symmetric restoring stage leaves X undefined.
      - serious
      - The restoring node has a weak hold powered from VDDH alone, so equal inputs and no tail current give X = 0.
-     - The pre-layout bench runs the sequencing cases. The sequencing bench after extraction is not written yet (pending).
+     - The study's sequencing runs of cm_first. In its run on commit f30dec1 X is 0.000 V with VDD off, on the VDD ramps and after a loss of VDD at all ten points. X is not held on the VDDH ramps with VDD off (see S1), so that case is not covered. The sequencing bench after extraction is not written yet (pending).
    * - R6
      - OpenROAD's PDN generator never connects to a standard cell's pins, so every VDDH bar stays open in the routed block, and the bar moves between y = 5.67 um and y = 1.89 um in alternate rows.
      - serious
@@ -54,12 +54,12 @@ Findings of the first review
      - A plain thick-oxide inverter on the load node never rises, and a PMOS-input latch needs 20 um PMOS that load the node to 42 fF.
      - serious
      - The restoring stage has PMOS inputs with an NMOS mirror load, and the load node is held to 20 fF.
-     - The pre-layout bench runs every point with full output swing. The clock bench at 500 MHz and the static-current row are not written yet (pending).
+     - The study's delay run of cm_first, which fails any edge after which X does not come within 10% of VSS or VDDH. In its run on commit f30dec1 every edge of every drive and load reaches both levels at all ten points. The clock bench at 500 MHz and the static-current row are not written yet (pending).
    * - R9
      - The first-cut swing was 0.95 V to 0.98 V at ss and 125 C, and the restoring PMOS threshold is highest at ss and -40 C, which the plan never ran.
      - serious
      - The swing is sized at ss, with a floor of 1.05 V at ss and -40 C, and the swing and mismatch rows also run at -40 C.
-     - The pre-layout bench reports the swing at ss at 125 C and -40 C. After extraction, the row ``cm_x1_mismatch_cold`` runs the delay bench of ``signoff run`` at -40 C at every corner. The swing bench after extraction is not written yet (pending).
+     - The study's run of cm_first judges the swing against 1.05 V at ten points, among them ss at 125 C and at -40 C, and in its run on commit f30dec1 the least is 1.100 V (ss_cold and ss_cold_hv). After extraction, the row ``cm_x1_mismatch_cold`` runs the delay bench of ``signoff run`` at -40 C at every corner. The swing bench after extraction is not written yet (pending).
    * - M1
      - The fast corner was never judged in CI.
      - minor
@@ -327,17 +327,17 @@ Cases from the second review
      - With VDD off and VDDH ramping, nothing drives the restoring node, so X can rise with VDDH or stay mid-level, and losing VDD while X = 1 can leave X high.
      - serious
      - A weak pull-up powered from VDDH alone holds the restoring node in its X = 0 state.
-     - The pre-layout bench runs a VDDH ramp with VDD off and a loss of VDD from X = 1, and X stays at or below 0.19 V. The plan's circuit without the hold was not simulated, because the hold went into the first sizing. The sequencing bench after extraction is not written yet (pending).
+     - Not covered for the VDDH ramps. The study's run of cm_first ramps VDDH in 1 us and 100 us with VDD off and removes VDD from X = 1, with wiring capacitance on the internal nodes, and judges X against 10% of the instantaneous VDDH. In its run on commit f30dec1 X stays at 0.000 V after the loss of VDD, but on the 1 us VDDH ramp it reaches 20.7% (ss_cold) to 102.7% (ff_hot) of VDDH, and 0.908 V at ss_hot. The plan's circuit without the hold was not simulated, because the hold went into the first sizing. The sequencing bench after extraction is not written yet (pending).
    * - S2
      - Every run moves both supplies together, but the worst cases of a shifter are opposite extremes (ff with VDDH 3.0 V, ss at -40 C with VDDH 3.3 V).
      - serious
      - signoff has a third corner, ss at -40 C with 1.08 V and 3.3 V, for the logic and delay rows, and the pre-layout bench runs ff with 1.32 V and 3.0 V.
-     - The ``ss_cold_hv`` corner of ``signoff/spshift.limits.toml``, where the logic check passes after extraction, and the pre-layout bench, where the cascode margin falls from +0.39 V at ff, 125 C and 3.3 V to +0.095 V at 3.0 V. The headroom points are not written yet (pending).
+     - The ``ss_cold_hv`` corner of ``signoff/spshift.limits.toml``, where the logic check passes after extraction, and the study's run of cm_first, whose ten points include ss_cold_hv and ff with 1.32 V and 3.0 V. In its run on commit f30dec1 the cascode margin falls from +0.392 V at ff_hot (125 C, 3.3 V) to +0.095 V at ff_low_hot (125 C, 3.0 V). The headroom points are not written yet (pending).
    * - S3
      - With VDDH on and VDD off the bleeds stop, VC can rise toward VDDH, and the thin-oxide pair drains drift above 1.65 V.
      - serious
      - VC is fed by a current derived from the VDD bias, so it falls to 0 without VDD and the cascodes turn off.
-     - The pre-layout bench reports the largest thin-oxide voltage with VDD off (at most 0.053 V, with VC at most 0.27 V). The plan's circuit was not simulated. The row ``cm_x1_thin_vdd_off`` holds the extracted netlist to 1.65 V once the sequencing bench exists, and the ratings throughout the sequencing runs are not applied yet (pending).
+     - The study's run of cm_first judges the largest thin-oxide terminal voltage with VDD off against 1.65 V and reports VC. In its run on commit f30dec1 they are at most 0.053 V (ss_cold_hv) and 0.265 V (ff_cold). The plan's circuit was not simulated. The row ``cm_x1_thin_vdd_off`` holds the extracted netlist to 1.65 V once the sequencing bench exists, and the ratings throughout the sequencing runs are not applied yet (pending).
    * - S4
      - The block flow can buffer the 3.3 V ports with 1.2 V kit cells and still pass DRC, LVS and timing.
      - serious
@@ -364,14 +364,14 @@ The rows below are the reviewer's findings on that later sizing. The drawn desig
      - The restoring stage cannot follow a 500 MHz clock at ss. At -40 C with 1.08 V and 3.0 V, X stays high and the restoring node never rises above 0.84 V, because the mirror node takes 2355 ps to fall below 0.35 V once MRP1 turns off. Only the subthreshold MRN1 diode and the 0.7 uA of MRSINK discharge it. At 125 C the distortion is 38%.
      - serious
      - None yet. The mirror node must be pulled down actively when MRP1 turns off, or the mirror load must carry a real bias current.
-     - The pre-layout bench's clock run, which misses at every ss point. Listed in ``signoff/pending``.
+     - The study's clock runs of cm_first through the standard driver into 20 fF. In its run on commit f30dec1 X does not complete the measured periods at 500 MHz at ss_hot, ss_cold and ss_cold_hv, which counts as a miss, the distortion at 500 MHz misses at every other point except ff_cold, and the distortion at 100 MHz misses at all ten points. Listed in ``signoff/pending``.
    * - C2
      - The rise/fall mismatch is above 10 ps at every corner and changes sign, from +42 ps at ff and -40 C to -218 ps at ss and -40 C with 1.08 V and 3.0 V (20 fF, 10 ns period). The limiter trims one edge of the restoring node, while the other edge is set by the mirror's discharge, which does not track it.
      - serious
      - None yet. Both edges of the restoring node must be driven by devices of the same kind and current.
-     - The pre-layout bench's delay run, which reports the mismatch at every point. Listed in ``signoff/pending``.
+     - The study's delay run of cm_first, which times each edge from a settled state and judges the mismatch of every drive and load at ten points. In its run on commit f30dec1 it misses at all ten, from +48.8 ps (ff_cold) to +319.5 ps (ss_cold_hv), and it does not change sign, as the failing case does with a 10 ns period. Listed in ``signoff/pending``.
    * - C3
      - No fault was found in the thin-oxide headroom of the restoring mirror (at most 1.354 V settled and 1.363 V peak), in X with VDD lost or with VDDH ramping while VDD is off, in the hold stack (0.51 uA to 3.24 uA), or in the static VDDH current at ff (196.2 uA at -40 C against 200 uA).
      - none
      - None needed.
-     - The pre-layout bench's operating-point and sequencing runs.
+     - The study's operating-point, grid and sequencing runs of cm_first. In its run on commit f30dec1 the static VDDH current is at most 196.1 uA (ff_cold), the largest settled thin-oxide voltage over the grid is 1.32 V, and X stays at 0.000 V after VDD is lost. X with VDDH ramping while VDD is off is not covered for the drawn design, because it misses there (see S1).
