@@ -51,6 +51,7 @@ def test_bad_result_line_fails(text):
 
 
 def test_unasked_results_are_left_out():
+    print("parse two results and ask for one")
     results = ngspice.parse_results("RESULT a 1\nRESULT b 2\n", ("b",))
     assert results == {"b": 2.0}
 
@@ -66,6 +67,7 @@ def test_node_voltages_skip_branches_and_device_nodes():
 
 
 def test_log_without_node_voltages_fails():
+    print("parse node voltages from a log that has none")
     with pytest.raises(BenchError):
         ngspice.parse_node_voltages("RESULT vc 0.1\n")
 
@@ -90,12 +92,14 @@ def test_spiceinit_runs_one_thread(tmp_path):
 
 
 def test_missing_kit_fails(monkeypatch, tmp_path):
+    print("copy the .spiceinit of a kit that is not there")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(BenchError, match="PDK_ROOT"):
         ngspice.prepare_spiceinit(tmp_path)
 
 
 def test_missing_simulator_fails(monkeypatch, tmp_path):
+    print("simulate without ngspice on PATH")
     monkeypatch.setattr(shutil, "which", lambda name: None)
     with pytest.raises(BenchError, match="not installed"):
         ngspice.simulate(tmp_path)
