@@ -10,57 +10,26 @@ import subprocess
 import sys
 import time
 import tomllib
-from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from spshift import prelayout
-from spshift.benches import clock, delay
+from spshift.benches import clock, delay, ngspice
 from spshift.benches import waveform as wf
+from spshift.benches.datasheet import replace_section
 from spshift.studies import candidates as registry
+from spshift.studies import draw as drawing
 from spshift.studies.candidates import SetupError, StudyError
+from spshift.studies.points import GRID_CORNERS, GRID_STATES, GRID_TEMPS, GRID_VDD, GRID_VDDH, POINTS
+from spshift.studies.runs import BUILD, Job, markdown, read_waves, run_jobs
 
 ROOT = registry.ROOT
-BENCHES = ROOT / "benches" / "study"
-BUILD = ROOT / "build" / "study"
 DOC = ROOT / "doc" / "second_design.md"
 LIMITS = ROOT / "signoff" / "spshift.limits.toml"
 COMMAND = "python3 -m spshift.studies.study"
 SECTION_BEGIN = "<!-- study figures: begin, written by python3 -m spshift.studies.study -->"
 SECTION_END = "<!-- study figures: end -->"
-
-# Errors of one figure, as opposed to SetupError of the bench
-MEASURE_ERRORS = (StudyError, wf.BenchError, prelayout.BenchError)
-
-Point = prelayout.Point
-
-POINTS = (
-    Point("tt", "mos_tt", "res_typ", "cap_typ", 1.20, 3.3, 25),
-    Point("ss_hot", "mos_ss", "res_wcs", "cap_wcs", 1.08, 3.0, 125),
-    Point("ss_cold", "mos_ss", "res_wcs", "cap_wcs", 1.08, 3.0, -40),
-    Point("ss_cold_hv", "mos_ss", "res_wcs", "cap_wcs", 1.08, 3.3, -40),
-    Point("ff_cold", "mos_ff", "res_bcs", "cap_bcs", 1.32, 3.3, -40),
-    Point("ff_hot", "mos_ff", "res_bcs", "cap_bcs", 1.32, 3.3, 125),
-    Point("ff_low_cold", "mos_ff", "res_bcs", "cap_bcs", 1.32, 3.0, -40),
-    Point("ff_low_hot", "mos_ff", "res_bcs", "cap_bcs", 1.32, 3.0, 125),
-    Point("sf", "mos_sf", "res_typ", "cap_typ", 1.20, 3.3, 25),
-    Point("fs", "mos_fs", "res_typ", "cap_typ", 1.20, 3.3, 25),
-)
-
-# Settled thin-oxide grid, one deck per process corner
-GRID_CORNERS = (
-    Point("tt", "mos_tt", "res_typ", "cap_typ", 1.20, 3.3, 25),
-    Point("ss", "mos_ss", "res_wcs", "cap_wcs", 1.20, 3.3, 25),
-    Point("ff", "mos_ff", "res_bcs", "cap_bcs", 1.20, 3.3, 25),
-    Point("sf", "mos_sf", "res_typ", "cap_typ", 1.20, 3.3, 25),
-    Point("fs", "mos_fs", "res_typ", "cap_typ", 1.20, 3.3, 25),
-)
-GRID_VDD = (1.08, 1.32)
-GRID_VDDH = (3.0, 3.3)
-GRID_TEMPS = (-40, -20, 0, 20, 40, 60, 80, 100, 120, 125)
-GRID_STATES = ("a0", "a1")
 
 # Delay deck
 DELAY_VARIANTS = tuple(variant[0] for variant in delay.VARIANTS)
@@ -90,9 +59,17 @@ EN_WAIT = 1e-6
 EN_STOP = EN_FALL + 3e-6
 EN_STEP = 2e-9
 
+# Switching deck: one transient per edge of A, ramp labels as in the delay deck
+SWITCH_RAMPS = (("fast", "20 ps"), ("slow", "200 ps"))
+SWITCH_EDGES = (("rise", "A rising"), ("fall", "A falling"))
+SWITCH_STOP = 10e-9
+SWITCH_STEP = 2e-12
+
 # Process ratings and bench floors
 THICK_OXIDE_RATING = 3.3
-SATURATION_FLOOR = prelayout.SATURATION_FLOOR
+SATURATION_FLOOR = 0.0
+TAIL_SHARE_FLOOR = 0.70
+LOAD_TAU_CEILING = 0.28e-9
 
 # rppd geometry of the kit model: segment spacing ps and head length lhead
 RPPD_SPACING = 0.18e-6
@@ -148,97 +125,7 @@ def read_limits(path=LIMITS, rows=ROWS):
     return found
 
 
-# runs
-
-@dataclass(frozen=True)
-class Job:
-    candidate: registry.Candidate
-    netlist: str
-    point: Point
-    place: str
-    run: str
-    deck: str
-    kind: str
-    params: tuple = ()
-    csparams: tuple = ()
-    names: tuple = ()
-    seed: int = 0
-    mismatch_off: tuple = ()
-    shifted: tuple = ()
-    build: Path = BUILD
-
-    @property
-    def folder(self):
-        return self.build / self.candidate.name / self.place / self.run
-
-
-def spice(value):
-    return f"{value:.9g}"
-
-
-def point_include(job):
-    extra = {key: spice(value) for key, value in job.params}
-    lines = [prelayout.point_include(job.point, extra).rstrip("\n")]
-    lines += [f".csparam {key}={spice(value)}" for key, value in job.csparams]
-    # A seed in .spiceinit does not reach the parameter parser of this ngspice, so the run's netlist sets it.
-    if job.seed:
-        lines.append(f".option seed={job.seed}")
-    return "\n".join(lines) + "\n"
-
-
-def control_names(job, netlist):
-    """Control-block variables: device vector prefixes, grid lists and the shifted source."""
-    candidate = job.candidate
-    roles = (("tail", candidate.tail), ("pair1", candidate.pair[0]), ("pair2", candidate.pair[1]),
-             ("cascode1", candidate.cascodes[0]), ("cascode2", candidate.cascodes[1]))
-    lines = [f'set {role} = "{netlist.device(name).vector}"' for role, name in roles]
-    lines.append("set grid_vdd = ( " + " ".join(spice(value) for value in GRID_VDD) + " )")
-    lines.append("set grid_vddh = ( " + " ".join(spice(value) for value in GRID_VDDH) + " )")
-    lines.append("set grid_temps = ( " + " ".join(f"{value:g}" for value in GRID_TEMPS) + " )")
-    lines += [f'set {key} = "{value}"' for key, value in job.names]
-    return "\n".join(lines) + "\n"
-
-
-def prepare(job):
-    folder = job.folder
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    prelayout.prepare_spiceinit(folder)
-    shutil.copy(BENCHES / job.deck, folder / "deck.sp")
-    netlist = registry.parse(job.netlist, job.candidate.name)
-    (folder / "cell.spice").write_text(registry.study_copy(
-        job.candidate, job.netlist, mismatch_off=job.mismatch_off, shifted=job.shifted))
-    (folder / "point.inc").write_text(point_include(job))
-    (folder / "names.ctl").write_text(control_names(job, netlist))
-    return folder
-
-
-def execute(job):
-    """Simulate and measure one job; return its figures and the errors of figures it could not measure."""
-    try:
-        folder = prepare(job)
-        log = prelayout.simulate(folder)
-        check_log(log)
-        figures, errors = measure_for(job.kind)(job, folder, log)
-    except MEASURE_ERRORS as error:
-        return {"figures": {}, "errors": [str(error)]}
-    return {"figures": figures, "errors": errors}
-
-
-def check_log(text):
-    """ngspice reports failed commands and analyses in its log and still exits 0."""
-    for line in text.splitlines():
-        stripped = line.strip()
-        if stripped.lower().startswith("error") or "timestep too small" in stripped.lower():
-            raise StudyError(f"ngspice: {stripped}")
-
-
 # measurements
-
-def read_waves(folder, name):
-    return wf.read_wrdata(Path(folder) / name)
-
 
 def node_name(net):
     """Deck node of a net of the cell under test, xdut in the op decks."""
@@ -305,7 +192,7 @@ def measure_op(job, folder, log):
     """Operating-point figures with A low (a0) and A high (a1)."""
     candidate = job.candidate
     netlist = registry.parse(job.netlist, candidate.name)
-    results = prelayout.parse_results(log, tuple(f"{state}_{key}" for state in GRID_STATES for key in OP_KEYS))
+    results = ngspice.parse_results(log, tuple(f"{state}_{key}" for state in GRID_STATES for key in OP_KEYS))
     states = blocks(log, "STATE")
     if set(states) != set(GRID_STATES):
         raise StudyError(f"op log has states {', '.join(sorted(states)) or 'none'}, a0 and a1 expected")
@@ -344,7 +231,7 @@ def measure_op(job, folder, log):
     thin_worst = thick_worst = None
     extremes = None
     for state in GRID_STATES:
-        voltages = prelayout.parse_node_voltages(states[state])
+        voltages = ngspice.parse_node_voltages(states[state])
         value, device, pair = largest_terminal_voltage(thin, voltages) if thin else (0.0, "none", "")
         if thin_worst is None or value > thin_worst[0]:
             thin_worst = (value, f"{state} {device} {pair}")
@@ -418,7 +305,7 @@ def measure_clock(job, folder, log):
 
 def run_end(log):
     """The transient must reach the stop time that the deck asked for."""
-    results = prelayout.parse_results(log, ("stop_time", "end_time"))
+    results = ngspice.parse_results(log, ("stop_time", "end_time"))
     if results["end_time"] < results["stop_time"] * (1 - 1e-9):
         raise StudyError(f"the run stopped at {results['end_time']:.4g} s of {results['stop_time']:.4g} s")
     return results["stop_time"]
@@ -426,7 +313,11 @@ def run_end(log):
 
 def read_to_end(folder, name, log):
     """Waveforms of a run that must reach the stop time its log reports."""
-    stop = run_end(log)
+    return read_until(folder, name, run_end(log))
+
+
+def read_until(folder, name, stop):
+    """Waveforms that must reach the stop time."""
     waves = read_waves(folder, name)
     last = wf.vector(waves, "time")[-1]
     if last < stop * (1 - 1e-9):
@@ -467,15 +358,68 @@ def measure_sequence(job, folder, log):
 
 def measure_vdd_off(job, folder, log):
     netlist = registry.parse(job.netlist, job.candidate.name)
-    results = prelayout.parse_results(log, ("x", "vddh"))
+    results = ngspice.parse_results(log, ("x", "vddh"))
     states = blocks(log, "STATE")
     if "off" not in states:
         raise StudyError("no node voltages in the VDD-off log")
-    voltages = prelayout.parse_node_voltages(states["off"])
+    voltages = ngspice.parse_node_voltages(states["off"])
+    if "xdut.vc" not in voltages:
+        raise StudyError("no VC in the VDD-off log")
     value, device, pair = largest_terminal_voltage(netlist.of_models(registry.THIN_OXIDE_MODELS), voltages)
     x_max, share = output_share(np.array([0.0]), np.array([results["x"]]), np.array([results["vddh"]]))
-    return {"vdd_off_x_max": x_max, "vdd_off_x_share": share,
+    return {"vdd_off_x_max": x_max, "vdd_off_x_share": share, "vdd_off_vc": voltages["xdut.vc"],
             "vdd_off_thin_max": value, "vdd_off_thin_max_at": f"{device} {pair}"}, []
+
+
+def measure_switching(job, folder, log):
+    """Least tail current over its settled value while A switches, and the time constant of load1."""
+    netlist = registry.parse(job.netlist, job.candidate.name)
+    sign = direction(netlist.device(job.candidate.tail))
+    stop = ngspice.parse_results(log, ("stop_time",))["stop_time"]
+    vdd = job.point.vdd
+    waves = {}
+    shares = {}
+
+    # tail current of every edge against its value at the operating point
+    for ramp, _ in SWITCH_RAMPS:
+        for edge, _ in SWITCH_EDGES:
+            name = f"{edge}_{ramp}.txt"
+            found = read_until(folder, name, stop)
+            a = wf.vector(found, "v(a)")
+            first, last = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+            if abs(a[0] - first) > 0.1 * vdd or abs(a[-1] - last) > 0.1 * vdd:
+                raise StudyError(f"A runs from {a[0]:.3f} V to {a[-1]:.3f} V in {name}, "
+                                 f"{first:g} V to {last:g} V expected")
+            tail = sign * wf.vector(found, "tail_ids")
+            if tail[0] <= 0:
+                raise StudyError(f"no settled tail current in {name}")
+            shares[ramp, edge] = float(np.min(tail) / tail[0])
+            waves[ramp, edge] = found
+    figures = {f"tail_share_{ramp}": min(shares[ramp, edge] for edge, _ in SWITCH_EDGES) for ramp, _ in SWITCH_RAMPS}
+    ramp, edge = min(shares, key=shares.get)
+    figures["tail_share"] = shares[ramp, edge]
+    figures["tail_share_at"] = f"{dict(SWITCH_RAMPS)[ramp]} ramp, {dict(SWITCH_EDGES)[edge]}"
+
+    # load1 rises after A falls, between the levels of the two operating points
+    fall = waves["fast", "fall"]
+    load1 = wf.vector(fall, "v(xdut.load1)")
+    low = load1[0]
+    high = wf.vector(waves["fast", "rise"], "v(xdut.load1)")[0]
+    if high <= low:
+        raise StudyError(f"load1 is {high:.3f} V with A low and {low:.3f} V with A high, so it does not rise when A falls")
+    time_axis = wf.vector(fall, "time")
+    ten = first_rise(time_axis, load1, low + 0.1 * (high - low), 0.0, "load1 at 10% of its swing")
+    ninety = first_rise(time_axis, load1, low + 0.9 * (high - low), ten, "load1 at 90% of its swing")
+    figures["load_tau"] = (ninety - ten) / math.log(9)
+    return figures, []
+
+
+def first_rise(time_axis, values, level, after, name):
+    """Time of the first rising crossing of a level after a moment."""
+    for crossing in wf.crossings(time_axis, values, level):
+        if crossing.rising and crossing.time > after:
+            return crossing.time
+    raise StudyError(f"{name} is never crossed rising after {after:.4g} s")
 
 
 def measure_disabled(job, folder, log):
@@ -524,7 +468,7 @@ def measure_grid(job, folder, log):
             raise StudyError(f"grid point {label!r} out of order, {vdd:g} {vddh:g} {celsius:g} {state} expected")
         if abs(analysed - celsius) > 1e-6:
             raise StudyError(f"grid point {label!r} ran at {analysed:g} C")
-        voltages = prelayout.parse_node_voltages(text)
+        voltages = ngspice.parse_node_voltages(text)
         levels = {"vdd": vdd, "vddh": vddh, "a": vdd if state == "a1" else 0.0}
         for node, level in levels.items():
             if abs(voltages.get(node, math.inf) - level) > 1e-6:
@@ -548,80 +492,40 @@ def grid_temperatures(log):
     return found
 
 
-MEASURES = {
-    "op": measure_op,
-    "disabled": measure_disabled,
-    "delay": measure_delay,
-    "clock": measure_clock,
-    "sequence": measure_sequence,
-    "vdd_off": measure_vdd_off,
-    "enable": measure_enable,
-    "grid": measure_grid,
-}
-
-
-def measure_for(kind):
-    if kind not in MEASURES:
-        from spshift.studies import draw
-        return draw.MEASURES[kind]
-    return MEASURES[kind]
-
+# jobs
 
 def point_jobs(candidate, text, point):
     """Every run of one candidate at one point."""
     enable = candidate.enable
     jobs = [
-        Job(candidate, text, point, point.name, "op", "op.sp", "op", params=(("enable", point.vdd),)),
-        Job(candidate, text, point, point.name, "delay", "delay.sp", "delay", params=(("vddh_step", VDDH_STEP),)),
-        Job(candidate, text, point, point.name, "vdd_off", "vdd_off.sp", "vdd_off"),
-        Job(candidate, text, point, point.name, "vdd_loss", "vdd_loss.sp", "sequence",
+        Job(candidate, text, point, point.name, "op", "op.sp", measure_op, params=(("enable", point.vdd),)),
+        Job(candidate, text, point, point.name, "delay", "delay.sp", measure_delay, params=(("vddh_step", VDDH_STEP),)),
+        Job(candidate, text, point, point.name, "vdd_off", "vdd_off.sp", measure_vdd_off),
+        Job(candidate, text, point, point.name, "switching", "switching.sp", measure_switching,
+            csparams=(("max_step", SWITCH_STEP), ("stop", SWITCH_STOP))),
+        Job(candidate, text, point, point.name, "vdd_loss", "vdd_loss.sp", measure_sequence,
             params=(("loss_start", LOSS_START), ("ramp", LOSS_FALL)),
             csparams=(("max_step", LOSS_STEP), ("stop", LOSS_STOP))),
     ]
     for label, period in CLOCKS:
-        jobs.append(Job(candidate, text, point, point.name, f"clock_{label}", "clock.sp", "clock",
+        jobs.append(Job(candidate, text, point, point.name, f"clock_{label}", "clock.sp", measure_clock,
                         params=(("period", period),)))
     for label, ramp in RAMPS:
         for supply in ("vdd", "vddh"):
             jobs.append(Job(candidate, text, point, point.name, f"{supply}_ramp_{label}", f"{supply}_ramp.sp",
-                            "sequence", params=(("ramp", ramp),),
+                            measure_sequence, params=(("ramp", ramp),),
                             csparams=(("max_step", ramp / RAMP_STEPS), ("stop", 2 * ramp + RAMP_SETTLE))))
     if enable:
-        jobs.append(Job(candidate, text, point, point.name, "disabled", "op.sp", "disabled",
+        jobs.append(Job(candidate, text, point, point.name, "disabled", "op.sp", measure_disabled,
                         params=(("enable", 0.0),)))
-        jobs.append(Job(candidate, text, point, point.name, "enable", "enable.sp", "enable",
+        jobs.append(Job(candidate, text, point, point.name, "enable", "enable.sp", measure_enable,
                         params=(("en_fall", EN_FALL), ("en_edge", EN_EDGE)),
                         csparams=(("max_step", EN_STEP), ("stop", EN_STOP))))
     return jobs
 
 
 def grid_jobs(candidate, text):
-    return [Job(candidate, text, corner, "grid", corner.name, "grid.sp", "grid") for corner in GRID_CORNERS]
-
-
-def run_jobs(jobs, workers, progress=print):
-    """Run jobs in a process pool, longest kinds first; return {job: result}."""
-    order = sorted(jobs, key=job_weight, reverse=True)
-    results = {}
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        futures = {pool.submit(execute, job): job for job in order}
-        for future in as_completed(futures):
-            job = futures[future]
-            result = future.result()
-            results[job] = result
-            state = "done" if not result["errors"] else "failed: " + "; ".join(result["errors"])
-            progress(f"study: {job.candidate.name} {job.place} {job.run} {state}", flush=True)
-    return results
-
-
-def job_weight(job):
-    weights = {"grid": 60, "delay": 16, "enable": 10, "shift": 10, "draw": 5, "clock": 10}
-    weight = weights.get(job.kind, 2)
-    if job.run.endswith("100u"):
-        weight = 20
-    if job.run == "clock_100":
-        weight = 20
-    return weight
+    return [Job(candidate, text, corner, "grid", corner.name, "grid.sp", measure_grid) for corner in GRID_CORNERS]
 
 
 # judging
@@ -679,6 +583,13 @@ def judge_point(figures, limits):
             checks.append(check(f"{label} VDS - vdss", figures[key], SATURATION_FLOOR, "V", "min"))
     if have("thin_max"):
         checks.append(row_check("thin-oxide terminal voltage", figures["thin_max"], limits["cm_x1_thin_vdd_off"]))
+
+    # switching from a settled start
+    if have("tail_share"):
+        checks.append(check("least tail current while switching", 100 * figures["tail_share"],
+                            100 * TAIL_SHARE_FLOOR, "%", "min"))
+    if have("load_tau"):
+        checks.append(check("load1 time constant", figures["load_tau"] * 1e12, LOAD_TAU_CEILING * 1e12, "ps", "max"))
 
     # sequencing
     for run, label in SEQUENCES:
@@ -762,7 +673,7 @@ def collect(jobs, results):
     for job in jobs:
         result = results[job]
         place = merged.setdefault(job.candidate.name, {}).setdefault(job.place, {"figures": {}, "errors": []})
-        if job.kind == "grid":
+        if job.measure is measure_grid:
             place["figures"][job.run] = result["figures"].get("grid")
         else:
             place["figures"].update(result["figures"])
@@ -860,10 +771,14 @@ def figure_tables(report, points, enable):
         [(key, 1, "{:+.3f}") for key in ("pair_margin", "tail_margin", "cascode_margin")])
     add("Off-side pair drain and thin oxide", "off-side drain / largest thin-oxide terminal voltage (V)",
         [("off_drain", 1, "{:.3f}"), ("thin_max", 1, "{:.3f}")])
+    add("Switching from a settled start",
+        "least tail current over settled, 20 ps / 200 ps ramp (%) / load1 time constant (ps)",
+        [("tail_share_fast", 100, "{:.1f}"), ("tail_share_slow", 100, "{:.1f}"), ("load_tau", 1e12, "{:.0f}")])
     for run, label in SEQUENCES:
         add(f"Sequencing, {label}", "largest X (V) / largest X over VDDH (%)",
             [(f"{run}_x_max", 1, "{:.3f}"), (f"{run}_x_share", 100, "{:.1f}", "not judged")])
-    add("Thin oxide with VDD off", "largest thin-oxide terminal voltage (V)", [("vdd_off_thin_max", 1, "{:.3f}")])
+    add("Thin oxide with VDD off", "largest thin-oxide terminal voltage / VC (V)",
+        [("vdd_off_thin_max", 1, "{:.3f}"), ("vdd_off_vc", 1, "{:.3f}")])
     if enable:
         add("Enable variant, EN high", "tpLH / tpHL, standard driver, 20 fF (ps)",
             [("drive20_tplh", 1e12, "{:.0f}"), ("drive20_tphl", 1e12, "{:.0f}")], True)
@@ -878,13 +793,6 @@ def figure_tables(report, points, enable):
     return tables
 
 
-def markdown(header, rows):
-    def line(cells):
-        return "| " + " | ".join(text.replace("|", "\\|") for text in cells) + " |"
-
-    return "\n".join([line(header), "|" + "---|" * len(header)] + [line(row) for row in rows])
-
-
 def text_table(header, rows):
     lines = [header] + rows
     widths = [max(len(row[column]) for row in lines) for column in range(len(header))]
@@ -894,7 +802,7 @@ def text_table(header, rows):
 def summary_rows(report, points):
     """One line per candidate and point with the worst of each figure group."""
     header = ["candidate", "point", "tpLH ps", "tpHL ps", "skew ps", "dcd500 %", "dcd100 %", "dLH pp ps",
-              "dHL pp ps", "IVDDH uA", "swing V", "margin V", "seq %", "thin V", "misses"]
+              "dHL pp ps", "IVDDH uA", "swing V", "margin V", "seq %", "thin V", "tail %", "tau ps", "misses"]
     rows = []
     for name, entry in report.items():
         for point in points:
@@ -913,7 +821,8 @@ def summary_rows(report, points):
                 fmt(figures.get("step_tplh_pp"), 1e12, "{:.1f}"), fmt(figures.get("step_tphl_pp"), 1e12, "{:.1f}"),
                 fmt(figures.get("ivddh"), 1e6, "{:.1f}"), fmt(figures.get("swing"), 1, "{:.3f}"),
                 fmt(min_present(margins), 1, "{:+.3f}"), fmt(max_present(shares), 100, "{:.1f}"),
-                fmt(figures.get("thin_max"), 1, "{:.3f}"), str(misses),
+                fmt(figures.get("thin_max"), 1, "{:.3f}"), fmt(figures.get("tail_share"), 100, "{:.1f}"),
+                fmt(figures.get("load_tau"), 1e12, "{:.0f}"), str(misses),
             ])
     return header, rows
 
@@ -962,8 +871,6 @@ def git_commit():
 
 def section(report, points, draws, command, commit):
     """Body of the generated section of doc/second_design.md."""
-    from spshift.studies import draw as drawing
-
     names = list(report)
     enable = any(registry.find(name).enable for name in names)
     parts = [f"These figures were written by `{command}` on commit {commit}. "
@@ -991,6 +898,8 @@ def section(report, points, draws, command, commit):
         ["clock", "50% clock at 500 MHz and 100 MHz through the standard driver into 20 fF, "
                   f"{clock.SETTLE_PERIODS} periods to settle and {clock.MEASURED_PERIODS} measured"],
         ["op", "operating points with A low and A high"],
+        ["switching", "A rising from its settled low and falling from its settled high, one transient per edge, "
+                      "ideal ramps of 20 ps and 200 ps (20% to 80%) into 5 fF"],
         ["vdd_off", "operating point with VDDH on, VDD, A and EN at 0 V"],
         ["vdd_ramp", "VDDH on, A low, VDD ramped from 0 V in 1 us and in 100 us, EN following VDD"],
         ["vddh_ramp", "VDD, A and EN at 0 V, VDDH ramped from 0 V in 1 us and in 100 us"],
@@ -1012,7 +921,11 @@ def section(report, points, draws, command, commit):
         f"conducts and the ratio means nothing. The signoff ripple bench puts a 10 MHz sine on VDDH, while "
         f"this study steps VDDH by {VDDH_STEP:g} V at DC, and the peak-to-peak delay change over the three "
         f"VDDH values is judged against the ripple rows. Saturation margins use the vdss operating-point value "
-        f"of the PSP model. The thick-oxide rating of {THICK_OXIDE_RATING:g} V is the process specification's."))
+        f"of the PSP model. The thick-oxide rating of {THICK_OXIDE_RATING:g} V is the process specification's. "
+        f"The least tail current while A switches must stay at least {TAIL_SHARE_FLOOR:.0%} of its value at the "
+        f"operating point before the edge (finding R4 of the design review), and the time constant of load1, "
+        f"its 10% to 90% rise after A falls with the 20 ps ramp over ln 9, at most {LOAD_TAU_CEILING * 1e12:.0f} ps "
+        f"(the plan's load-node row). Neither is a row of the specification."))
 
     # figure tables
     tables = figure_tables(report, points, enable)
@@ -1107,8 +1020,6 @@ def to_json(value):
 
 
 def main(argv=None):
-    from spshift.studies import draw as drawing
-
     parser = argparse.ArgumentParser(prog=COMMAND, description="ten-point study of the current-mode up-shifter candidates")
     parser.add_argument("--candidates", nargs="+", help="candidates to run (default: every registered one)")
     parser.add_argument("--points", nargs="+", help="points to run (default: all ten)")
@@ -1189,7 +1100,7 @@ def main(argv=None):
     for row in unmeasured(report):
         print(f"study: not measured {' '.join(row)}")
     if not arguments.no_doc:
-        prelayout.replace_section(DOC, SECTION_BEGIN, SECTION_END, section(report, points, draws, command, commit))
+        replace_section(DOC, SECTION_BEGIN, SECTION_END, section(report, points, draws, command, commit))
         print(f"study: wrote the study section of {DOC.relative_to(ROOT)}")
     print(f"study: {len(jobs) + len(every_draw_job)} runs took {time.monotonic() - started:.0f} s on {arguments.workers} workers")
     for error in bench_errors:
