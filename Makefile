@@ -75,7 +75,7 @@ handcheck:
 
 # Extracted and pre-layout figures of the benches into doc/datasheet.md
 datasheet:
-	signoff sim $(CONFIG) delay slew clock ripple --schematic --out build/signoff/schematic
+	signoff sim $(CONFIG) delay slew clock ripple history --schematic --out build/signoff/schematic
 	$(PYTHON) -m spshift.benches.datasheet
 
 check: test template-check signoff

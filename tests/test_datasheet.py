@@ -89,3 +89,21 @@ def test_replace_section_needs_one_pair_of_markers(tmp_path, text):
     with pytest.raises(ValueError):
         datasheet.replace_section(path, "<b>", "<e>", "new")
     assert path.read_text() == text
+
+
+def test_history_table_reads_the_command_log(tmp_path):
+    print("a history run at tt that lost its 500 MHz clock")
+    write_post(tmp_path, "history", "tt", "least_pulse_ps = 1334.7\nleast_pulse_settled_ps = 1334.7\n"
+               "least_pulse_clock_ps = 1300.2\ntplh_settled_ps = 2199.2\ntphl_settled_ps = 2092.5\n"
+               "tplh_idle_10ns_ps = 2031.0\ntphl_idle_10ns_ps = 2095.8\n"
+               "history: no history: in the 500 MHz clock: A rising at 1.060 ns has no edge of X\n")
+    (tmp_path / "spec" / "history" / "tt" / "post.log").rename(tmp_path / "spec" / "history" / "tt" / "command.log")
+    table = datasheet.history_table(tmp_path)
+    rows = {line.split(" | ")[0][2:]: line for line in table.splitlines()[2:]}
+    assert "| 1335 / 1300 |" in rows["least pulse width on A, settled / clock"]
+    assert "| 2031 / 2096 |" in rows["after 10 ns (ps)"]
+    assert "| 2199 / 2092 |" in rows["settled (ps)"]
+    assert "| n/a / n/a |" in rows["in a 500 MHz clock (ps)"]
+    missed = datasheet.failures(tmp_path)
+    assert "history at tt: history: no history: in the 500 MHz clock: A rising at 1.060 ns has no edge of X" in missed
+    assert any(line.startswith("history at ss: not run") for line in missed)

@@ -5,10 +5,10 @@ import pytest
 from spshift.benches import handcheck
 
 
-def write_post(run, bench, place, lines):
+def write_post(run, bench, place, lines, log="post.log"):
     folder = run / "spec" / bench / place
-    folder.mkdir(parents=True)
-    (folder / "post.log").write_text("\n".join(lines) + "\n")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / log).write_text("\n".join(lines) + "\n")
 
 
 # reading bench output
@@ -86,7 +86,7 @@ def test_duty_just_past_tolerance():
 
 
 def test_duty_without_the_clock_run_fails(tmp_path):
-    write_post(tmp_path, "delay", "tt", ["tplh_drive20_ps = 2200", "tphl_drive20_ps = 2100"])
+    write_post(tmp_path, "delay", "tt", ["tplh_drive20_settled_ps = 2200", "tphl_drive20_settled_ps = 2100"])
     with pytest.raises(handcheck.CheckError):
         handcheck.check_duty(tmp_path)
 
@@ -167,3 +167,65 @@ def test_ripple_steps_take_a_quarter_on_large_figures(bench, passed):
 def test_spread_in_either_order():
     assert handcheck.spread([2056.0, 2073.1, 2060.5]) == pytest.approx(17.1)
     assert handcheck.spread([2073.1, 2056.0]) == pytest.approx(17.1)
+
+
+# history
+
+HISTORY = {"tplh_settled": 2199.2, "tphl_settled": 2092.5, "tplh_10ns": 2031.0, "tphl_10ns": 2095.8}
+DELAYS = {"tplh_settled": 2199.3, "tphl_settled": 2092.4, "tplh_clocked": 2029.3, "tphl_clocked": 2094.8}
+
+
+def test_history_agrees_with_the_delay_bench():
+    print("compare settled and 10 ns history figures with the delay bench's settled and clocked ones")
+    results = handcheck.history_results(HISTORY, DELAYS)
+    assert [item["key"] for item in results] == ["history_settled_tplh", "history_settled_tphl",
+                                                 "history_10ns_tplh", "history_10ns_tphl"]
+    assert all(item["pass"] for item in results)
+    assert results[2]["reference"] == DELAYS["tplh_clocked"]
+
+
+@pytest.mark.parametrize("offset, passed", [(2.9, True), (-2.9, True), (3.1, False), (-3.1, False)])
+def test_history_just_past_tolerance(offset, passed):
+    history = dict(HISTORY, tphl_10ns=DELAYS["tphl_clocked"] + offset)
+    assert handcheck.history_results(history, DELAYS)[3]["pass"] is passed
+
+
+def test_history_catches_swapped_edges():
+    print("history figures with tpLH and tpHL swapped")
+    swapped = {"tplh_settled": HISTORY["tphl_settled"], "tphl_settled": HISTORY["tplh_settled"],
+               "tplh_10ns": HISTORY["tphl_10ns"], "tphl_10ns": HISTORY["tplh_10ns"]}
+    assert not any(item["pass"] for item in handcheck.history_results(swapped, DELAYS))
+
+
+def pulse_found(long_reach=1.0, short_reach=0.0):
+    found = {}
+    for width, reach in (("long", long_reach), ("short", short_reach)):
+        found.update({f"{width}_up_peak": reach, f"{width}_up_end": 0.0, f"{width}_down_dip": 1 - reach,
+                      f"{width}_down_end": 1.0})
+    return found
+
+
+@pytest.mark.parametrize("long_reach, short_reach, passed", [
+    (1.0, 0.0, (True, True)), (0.91, 0.89, (True, True)), (0.89, 0.0, (False, True)), (1.0, 0.91, (True, False)),
+])
+def test_pulse_reach_on_either_side_of_the_least_width(long_reach, short_reach, passed):
+    print(f"X reaches {long_reach:.0%} at the long pulse and {short_reach:.0%} at the short one")
+    results = handcheck.pulse_results(pulse_found(long_reach, short_reach))
+    assert tuple(item["pass"] for item in results) == passed
+
+
+def test_pulse_reach_takes_the_weaker_sense():
+    print("the negative long pulse stops at 85% of its swing while the positive one is full")
+    found = pulse_found()
+    found["long_down_dip"] = 0.15
+    assert not handcheck.pulse_results(found)[0]["pass"]
+
+
+def test_history_without_its_figures_fails(tmp_path):
+    print("run the history check where the history bench printed no idle figures")
+    write_post(tmp_path, "history", "tt", ["least_pulse_ps = 1334.7", "least_pulse_settled_ps = 1334.7"],
+               "command.log")
+    write_post(tmp_path, "delay", "tt", [f"{key.split('_')[0]}_drive5_{key.split('_')[1]}_ps = {value}"
+                                         for key, value in DELAYS.items()])
+    with pytest.raises(handcheck.CheckError, match="printed no tplh_settled_ps"):
+        handcheck.check_history(tmp_path)

@@ -27,9 +27,10 @@ PS = 1e-12
 
 VDD = 1.2
 VDDH = 3.3
-STOP = 20.9e-9
 A_RISE = 1e-9
-A_FALL = 11e-9
+HALF = 10e-9
+SETTLED_STOP = 9e-9
+CLOCKED_STOP = 39e-9
 RAMP = 40e-12
 
 
@@ -45,27 +46,33 @@ def write_wrdata(path, waves):
     path.write_text("\n".join(lines) + "\n")
 
 
-def trapezoid(time, rise_at, fall_at, top):
-    corners = [(0.0, 0.0), (rise_at - RAMP / 2, 0.0), (rise_at + RAMP / 2, top),
-               (fall_at - RAMP / 2, top), (fall_at + RAMP / 2, 0.0), (STOP, 0.0)]
+def edges_wave(time, moments, top, high_first=False):
+    """A signal that starts low (or high) and switches at each moment, its ramps centred there."""
+    level = top if high_first else 0.0
+    corners = [(0.0, level)]
+    for moment in moments:
+        after = top - level
+        corners += [(moment - RAMP / 2, level), (moment + RAMP / 2, after)]
+        level = after
+    corners.append((time[-1], level))
     moment, value = zip(*corners)
     return np.interp(time, moment, value)
 
 
-def delay_waves(delays=None, flat=()):
-    """Every vector that benches/study/delay.sp writes, for cells with the given (tpLH, tpHL) in ps."""
-    delays = delays or {}
-    time = np.linspace(0.0, STOP, 2091)
-    a = trapezoid(time, A_RISE, A_FALL, VDD)
+def delay_run(moments, high_first, stop, delays, flat):
+    """Every vector that one run of benches/study/delay.sp writes, for cells with the given (tpLH, tpHL) in ps."""
+    time = np.linspace(0.0, stop, int(round(stop / 10e-12)) + 1)
+    a = edges_wave(time, moments, VDD, high_first)
     waves = {"time": time}
     instances = [(name, a_node, x_node, instance, VDDH) for name, a_node, x_node, instance in study.delay.VARIANTS]
     instances += [(f"step_{name}", a_node, x_node, None, VDDH + offset)
                   for name, a_node, x_node, offset in study.STEP_VARIANTS]
     for name, a_node, x_node, instance, rail in instances:
         tplh, tphl = delays.get(name, (400.0, 390.0))
+        shifted = [moment + (tplh if (index % 2 == 0) != high_first else tphl) * PS
+                   for index, moment in enumerate(moments)]
         waves[f"v({a_node})"] = a
-        waves[f"v({x_node})"] = (np.zeros_like(time) if name in flat
-                                 else trapezoid(time, A_RISE + tplh * PS, A_FALL + tphl * PS, rail))
+        waves[f"v({x_node})"] = np.zeros_like(time) if name in flat else edges_wave(time, shifted, rail, high_first)
         if instance:
             waves[f"v({instance}.ap)"] = a
             waves[f"v({instance}.an)"] = VDD - a
@@ -75,17 +82,33 @@ def delay_waves(delays=None, flat=()):
     return waves
 
 
+def delay_runs(settled=None, clocked=None, flat=()):
+    """The three runs of benches/study/delay.sp, settled and clocked delays given by variant."""
+    clocked_moments = [A_RISE + index * HALF for index in range(4)]
+    return {
+        "rise": delay_run([A_RISE], False, SETTLED_STOP, settled or {}, flat),
+        "fall": delay_run([A_RISE], True, SETTLED_STOP, settled or {}, flat),
+        "clocked": delay_run(clocked_moments, False, CLOCKED_STOP, clocked or {}, flat),
+    }
+
+
 def measure_delay(tmp_path, **arguments):
-    write_wrdata(tmp_path / "delay.txt", delay_waves(**arguments))
+    for run, waves in delay_runs(**arguments).items():
+        write_wrdata(tmp_path / study.delay.RUNS[run], waves)
     return study.measure_delay(job(study.measure_delay, "delay"), tmp_path, "")
 
 
 def clean_figures():
     """Figures of one point that pass every check."""
     figures = {}
-    for name in study.DELAY_VARIANTS:
-        figures.update({f"{name}_tplh": 400 * PS, f"{name}_tphl": 398 * PS, f"{name}_skew": 2 * PS})
-    figures.update(dcd_500=0.1, dcd_100=0.05, step_tplh_pp=1 * PS, step_tphl_pp=1 * PS, swing=1.3, ivddh=100e-6,
+    for history in study.delay.HISTORIES:
+        for name in study.DELAY_VARIANTS:
+            key = f"{name}_{history}"
+            figures.update({f"{key}_tplh": 400 * PS, f"{key}_tphl": 398 * PS, f"{key}_skew": 2 * PS})
+            figures.update({f"step_{history}_tplh_pp": 1 * PS, f"step_{history}_tphl_pp": 1 * PS})
+    figures.update(history_tplh_spread=5 * PS, history_tphl_spread=5 * PS, least_pulse_settled=700 * PS,
+                   least_pulse_clock=600 * PS)
+    figures.update(dcd_500=0.1, dcd_100=0.05, swing=1.3, ivddh=100e-6,
                    pair_margin=0.1, tail_margin=0.1, cascode_margin=0.1, thin_max=1.2, vdd_off_thin_max=0.1,
                    enable_x_share_a0=0.01, enable_x_share_a1=0.01, disabled_ivddh=1e-6, disabled_thick_max=3.0,
                    tail_share=0.95, load_tau=200 * PS)
@@ -102,13 +125,18 @@ def failing(figures):
 
 # figure, row or constant floor or ceiling, check name, signs tried
 LIMIT_CASES = [
-    ("drive5_tplh", "cm_x1_tplh", "drive5 tpLH", (1,)),
-    ("slow20_tphl", "cm_x1_tphl", "slow20 tpHL", (1,)),
-    ("fast5_skew", "cm_x1_mismatch", "fast5 |tpLH - tpHL|", (1, -1)),
+    ("drive5_settled_tplh", "cm_x1_tplh", "drive5 settled tpLH", (1,)),
+    ("slow20_clocked_tphl", "cm_x1_tphl", "slow20 clocked tpHL", (1,)),
+    ("fast5_settled_skew", "cm_x1_mismatch", "fast5 settled |tpLH - tpHL|", (1, -1)),
+    ("fast20_clocked_skew", "cm_x1_mismatch", "fast20 clocked |tpLH - tpHL|", (1, -1)),
     ("dcd_500", "cm_x1_dcd_500", "distortion 500 MHz", (1, -1)),
     ("dcd_100", "cm_x1_dcd_100", "distortion 100 MHz", (1, -1)),
-    ("step_tplh_pp", "cm_x1_ripple_tplh", "tpLH change over VDDH +-0.1 V", (1,)),
-    ("step_tphl_pp", "cm_x1_ripple_tphl", "tpHL change over VDDH +-0.1 V", (1,)),
+    ("step_settled_tplh_pp", "cm_x1_ripple_tplh", "settled tpLH change over VDDH +-0.1 V", (1,)),
+    ("step_clocked_tphl_pp", "cm_x1_ripple_tphl", "clocked tpHL change over VDDH +-0.1 V", (1,)),
+    ("history_tplh_spread", "cm_x1_history", "tpLH spread over the history", (1,)),
+    ("history_tphl_spread", "cm_x1_history", "tpHL spread over the history", (1,)),
+    ("least_pulse_settled", "cm_x1_pulse", "least pulse width from a settled state", (1,)),
+    ("least_pulse_clock", "cm_x1_pulse", "least pulse width inside a clock", (1,)),
     ("swing", "cm_x1_swing", "swing", (1,)),
     ("ivddh", "cm_x1_static_vddh_ff", "static VDDH current", (1,)),
     ("disabled_ivddh", "cm_x1_static_vddh_ff", "static VDDH current, EN low", (1,)),
@@ -152,7 +180,7 @@ def test_clean_point_passes_every_check():
     print("judge a point whose figures pass every check")
     checks = study.judge_point(clean_figures(), LIMITS)
     assert all(item["pass"] for item in checks)
-    assert len(checks) == 41
+    assert len(checks) == 65
 
 
 @pytest.mark.parametrize("side, passes", [("inside", True), ("past", False)])
@@ -184,38 +212,48 @@ def test_limit_row_without_bound(tmp_path):
 
 # delays
 
+@pytest.mark.parametrize("history", ["settled", "clocked"])
 @pytest.mark.parametrize("tplh, tphl", [(420.0, 380.0), (380.0, 420.0)], ids=["tplh_larger", "tphl_larger"])
-def test_rise_and_fall_apart(tmp_path, tplh, tphl):
-    print(f"measure drive5 with tpLH {tplh} ps and tpHL {tphl} ps")
-    figures, errors = measure_delay(tmp_path, delays={"drive5": (tplh, tphl)})
+def test_rise_and_fall_apart(tmp_path, history, tplh, tphl):
+    print(f"measure drive5 with {history} tpLH {tplh} ps and tpHL {tphl} ps, the other history matched")
+    figures, errors = measure_delay(tmp_path, **{history: {"drive5": (tplh, tphl)}})
+    other = "clocked" if history == "settled" else "settled"
     assert errors == []
-    assert figures["drive5_tplh"] == pytest.approx(tplh * PS, abs=0.01 * PS)
-    assert figures["drive5_tphl"] == pytest.approx(tphl * PS, abs=0.01 * PS)
-    assert figures["drive5_skew"] == pytest.approx((tplh - tphl) * PS, abs=0.01 * PS)
-    assert failing(dict(clean_figures(), **figures)) == ["drive5 |tpLH - tpHL|"]
+    assert figures[f"drive5_{history}_tplh"] == pytest.approx(tplh * PS, abs=0.01 * PS)
+    assert figures[f"drive5_{history}_tphl"] == pytest.approx(tphl * PS, abs=0.01 * PS)
+    assert figures[f"drive5_{history}_skew"] == pytest.approx((tplh - tphl) * PS, abs=0.01 * PS)
+    assert figures[f"drive5_{other}_skew"] == pytest.approx(10 * PS, abs=0.01 * PS)
+    matched = {key: value for key, value in figures.items() if not key.endswith("skew")}
+    matched.update({key: 2 * PS for key in figures if key.endswith("skew")})
+    matched[f"drive5_{history}_skew"] = figures[f"drive5_{history}_skew"]
+    assert failing(dict(clean_figures(), **matched)) == [f"drive5 {history} |tpLH - tpHL|"]
 
 
 def test_vddh_step_against_the_nominal_instance(tmp_path):
-    print("measure tpLH of 410 ps and 395 ps at VDDH -0.1 V and +0.1 V against 400 ps")
+    print("measure tpLH of 410 ps and 395 ps at VDDH -0.1 V and +0.1 V against 400 ps, settled and clocked")
     delays = {"drive20": (400.0, 390.0), "step_low": (410.0, 391.0), "step_high": (395.0, 392.0)}
-    figures, errors = measure_delay(tmp_path, delays=delays)
+    clocked = {"drive20": (380.0, 390.0), "step_low": (383.0, 389.0), "step_high": (379.0, 390.0)}
+    figures, errors = measure_delay(tmp_path, settled=delays, clocked=clocked)
     assert errors == []
-    assert figures["step_tplh_down"] == pytest.approx(10 * PS, abs=0.01 * PS)
-    assert figures["step_tplh_up"] == pytest.approx(-5 * PS, abs=0.01 * PS)
-    assert figures["step_tplh_pp"] == pytest.approx(15 * PS, abs=0.01 * PS)
-    assert figures["step_tphl_pp"] == pytest.approx(2 * PS, abs=0.01 * PS)
+    assert figures["step_settled_tplh_down"] == pytest.approx(10 * PS, abs=0.01 * PS)
+    assert figures["step_settled_tplh_up"] == pytest.approx(-5 * PS, abs=0.01 * PS)
+    assert figures["step_settled_tplh_pp"] == pytest.approx(15 * PS, abs=0.01 * PS)
+    assert figures["step_settled_tphl_pp"] == pytest.approx(2 * PS, abs=0.01 * PS)
+    assert figures["step_clocked_tplh_pp"] == pytest.approx(4 * PS, abs=0.01 * PS)
+    assert figures["step_clocked_tphl_pp"] == pytest.approx(1 * PS, abs=0.01 * PS)
     assert figures["overshoot"] == pytest.approx(0.0, abs=1e-9)
 
 
 @pytest.mark.parametrize("skews, worst", [((20.0, -30.0), -30.0), ((30.0, -20.0), 30.0)], ids=["negative", "positive"])
-def test_worst_skew_over_points(skews, worst):
-    print(f"pick the worst of skews {skews} ps over two points")
+@pytest.mark.parametrize("history", ["settled", "clocked"])
+def test_worst_skew_over_points(history, skews, worst):
+    print(f"pick the worst of {history} skews {skews} ps over two points")
     report = {"cm_first": {"points": {}, "checks": [], "errors": []}}
     for point, skew in zip(study.POINTS[:2], skews):
         figures = clean_figures()
-        figures["drive5_skew"] = skew * PS
+        figures[f"drive5_{history}_skew"] = skew * PS
         report["cm_first"]["points"][point.name] = {"figures": figures, "checks": [], "errors": []}
-    key, value = study.worst_of({point: report["cm_first"]["points"][point]["figures"]["drive5_skew"]
+    key, value = study.worst_of({point: report["cm_first"]["points"][point]["figures"][f"drive5_{history}_skew"]
                                  for point in report["cm_first"]["points"]})
     assert value == pytest.approx(worst * PS)
     _, rows = study.summary_rows(report, study.POINTS[:2])
@@ -225,25 +263,25 @@ def test_worst_skew_over_points(skews, worst):
 def test_output_never_toggles(tmp_path):
     print("measure a delay run whose drive20 output stays low")
     figures, errors = measure_delay(tmp_path, flat=("drive20",))
-    assert errors == ["drive20: x_drive20 never toggles"]
-    assert not any(key.startswith("drive20_") or key.startswith("step_tplh") for key in figures)
-    assert "drive5_tplh" in figures
+    assert errors == ["drive20: A rising at 1.000 ns has no edge of x_drive20, which never toggles"]
+    assert not any(key.startswith("drive20_") or key.startswith("step_settled_tplh") for key in figures)
+    assert "drive5_settled_tplh" in figures and "drive5_clocked_tplh" in figures
 
     # the figure is listed as not measured, never passed
     merged = {"cm_first": {"tt": {"figures": figures, "errors": [f"delay: {error}" for error in errors]}}}
     report = study.evaluate([FIRST], {"cm_first": FIRST_NETLIST}, merged, LIMITS, [TT])
     checks = report["cm_first"]["points"]["tt"]["checks"]
     assert not [item for item in checks if item["figure"].startswith("drive20")]
-    assert ["cm_first", "tt", "delay: drive20: x_drive20 never toggles"] in study.unmeasured(report)
+    assert ["cm_first", "tt", f"delay: {errors[0]}"] in study.unmeasured(report)
 
 
 def test_delay_deck_writes_every_vector():
-    print("compare the wrdata line of benches/study/delay.sp with the vectors that measure_delay reads")
+    print("compare the wrdata lines of benches/study/delay.sp with the runs and vectors that measure_delay reads")
     deck = (BENCHES / "delay.sp").read_text().splitlines()
-    line = next(line for line in deck if line.startswith("wrdata"))
-    _, file_name, *names = line.split()
-    assert file_name == "delay.txt"
-    assert sorted(names) == sorted(name for name in delay_waves() if name != "time")
+    lines = [line.split() for line in deck if line.startswith("wrdata")]
+    assert [line[1] for line in lines] == list(study.delay.RUNS.values())
+    for line, waves in zip(lines, delay_runs().values()):
+        assert sorted(line[2:]) == sorted(name for name in waves if name != "time")
 
 
 def test_clock_deck_counts():
@@ -654,7 +692,7 @@ def fake_draw(samples=4, fail_seed=None, ratio=1.0):
             group = "all" if group == "repeat" else group
             skew = 100 * PS + spread.get(group, 1 * PS) * (item.seed - (samples + 1) / 2)
             results[item] = ({"figures": {}, "errors": ["x never toggles"]} if item.seed == fail_seed and group == "all"
-                             else {"figures": {"skew": skew}, "errors": []})
+                             else {"figures": {"skew": skew, "skew_clocked": skew - 3 * PS}, "errors": []})
     hv = netlist.of_models(("sg13_hv_nmos",))
     draw_sigma = float(np.std([8 * PS * (seed - (samples + 1) / 2) for seed in range(1, samples + 1)], ddof=1))
     for item in jobs:
@@ -697,7 +735,7 @@ def test_draw_seed_must_repeat():
     print("summarize a draw whose repeat of seed 1 differs")
     jobs, results, sigmas = fake_draw()
     repeat = next(item for item in jobs if item.run == "repeat_001")
-    results[repeat] = {"figures": {"skew": 1e-9}, "errors": []}
+    results[repeat] = {"figures": {"skew": 1e-9, "skew_clocked": 1e-9}, "errors": []}
     with pytest.raises(SetupError, match="seed 1 gave"):
         draw.summarize(FIRST, FIRST_NETLIST, jobs, results, sigmas)
 
@@ -814,3 +852,132 @@ def test_comparison_takes_the_group_with_the_largest_draw(lv_sigma, hv_sigma, pi
     found = draw.compare(groups, devices)
     assert found["group"] == picked
     assert found["ratio"] == pytest.approx(1.0)
+
+
+# history and recovery
+
+def fake_history(found, absent=(), error=None):
+    def measure(bench):
+        if error:
+            raise study.edge_history.SimulationError(error)
+        return dict(found), list(absent)
+    return measure
+
+
+def test_history_figures(tmp_path, monkeypatch):
+    print("take the figures of a history run of cm_first at tt")
+    found = {"least_pulse_settled": 1.33e-9, "least_pulse_clock": 1.30e-9, "tplh_spread": 170 * PS,
+             "tphl_spread": 6 * PS, "settled": (2200 * PS, 2090 * PS),
+             "idle": {1.3e-9: (2100 * PS, 2085 * PS), 10e-9: (2030 * PS, 2094 * PS)},
+             "clocks": {"500": (2120 * PS, 2091 * PS), "100": (2050 * PS, 2096 * PS)}}
+    monkeypatch.setattr(study.edge_history, "measure", fake_history(found))
+    figures, errors = study.measure_history(job(study.measure_history, "history"), tmp_path, "")
+    assert errors == []
+    assert figures["history_tplh_spread"] == 170 * PS and figures["history_tphl_spread"] == 6 * PS
+    assert figures["least_pulse_settled"] == 1.33e-9 and figures["least_pulse_clock"] == 1.30e-9
+    assert figures["history_idle"] == {"least": [2100 * PS, 2085 * PS], "10ns": [2030 * PS, 2094 * PS]}
+    assert figures["history_clocks"]["100"] == [2050 * PS, 2096 * PS]
+
+    # the tables show each idle time and clock
+    report = {"cm_first": {"points": {"tt": {"figures": figures}}}}
+    (name, table), = study.history_tables(report, [TT])
+    row = next(line for line in table.splitlines() if line.startswith("| tt"))
+    assert "| 2100 / 2085 | 2200 / 2090 | n/a | n/a | n/a | 2030 / 2094 |" in row
+    assert row.endswith("| 2120 / 2091 | 2050 / 2096 |")
+
+
+def test_history_without_value_is_an_error_of_the_point(tmp_path, monkeypatch):
+    print("take a history run whose 500 MHz clock loses an edge")
+    found = {"least_pulse_settled": 1.33e-9, "least_pulse_clock": 1.30e-9, "settled": (2200 * PS, 2090 * PS),
+             "idle": {1.3e-9: (2100 * PS, 2085 * PS)}, "clocks": {}}
+    reason = "no history: in the 500 MHz clock: A rising at 1.060 ns has no edge of X before A is rising again"
+    monkeypatch.setattr(study.edge_history, "measure", fake_history(found, [reason]))
+    figures, errors = study.measure_history(job(study.measure_history, "history"), tmp_path, "")
+    assert errors == [reason]
+    assert "history_tplh_spread" not in figures
+    checks = study.judge_point(figures, LIMITS)
+    assert [item["figure"] for item in checks] == ["least pulse width from a settled state",
+                                                   "least pulse width inside a clock"]
+    assert not any(item["pass"] for item in checks)
+
+
+def test_history_simulation_failure(tmp_path, monkeypatch):
+    print("take a history run whose ngspice fails")
+    monkeypatch.setattr(study.edge_history, "measure", fake_history({}, error="ngspice exited with 1 in run idle_5n"))
+    with pytest.raises(StudyError, match="ngspice exited with 1 in run idle_5n"):
+        study.measure_history(job(study.measure_history, "history"), tmp_path, "")
+
+
+def recovery_waves(departures):
+    """Waves of a recovery run in which nets of cm_first sit the given volts off their settled level.
+
+    Every net settles at 0.5 V with A low and 0.8 V with A high; the positive instance starts low and the
+    negative one high, and each switches at 2 ns.
+    """
+    netlist = registry.parse(FIRST_NETLIST, "cm_first")
+    nets = [net for net in netlist.nets() if net.upper() not in registry.STUDY_PINS and net != "0"]
+    time = np.linspace(0.0, 20e-9, 2001)
+    late = time > 2e-9
+    waves = {"time": time}
+    for net in nets:
+        positive = np.where(late, 0.8 + departures.get((net, "A high"), 0.0), 0.5)
+        negative = np.where(late, 0.5 + departures.get((net, "A low"), 0.0), 0.8)
+        waves[f"v(xpositive.{net.lower()})"] = positive
+        waves[f"v(xnegative.{net.lower()})"] = negative
+    return waves, nets
+
+
+@pytest.mark.parametrize("order", [("mirror", "restore"), ("restore", "mirror")])
+def test_recovery_ranks_departures(tmp_path, monkeypatch, order):
+    print(f"rank the departures of {order[0]} (30 mV) and {order[1]} (-12 mV) before the edge")
+    waves, nets = recovery_waves({(order[0], "A high"): 0.030, (order[1], "A low"): -0.012})
+    monkeypatch.setattr(study.edge_history, "simulate", lambda *arguments: waves)
+    figures, errors = study.measure_recovery(job(study.measure_recovery, "recovery"), tmp_path, "")
+    rows = figures["recovery"]
+    assert len(rows) == study.RECOVERY_TOP
+    assert (rows[0]["net"], rows[0]["state"]) == (order[0], "A high")
+    assert rows[0]["departure"] == pytest.approx(0.030)
+    assert (rows[1]["net"], rows[1]["state"]) == (order[1], "A low")
+    assert rows[1]["departure"] == pytest.approx(-0.012)
+    assert all(abs(row["departure"]) < 1e-9 for row in rows[2:])
+
+
+def test_recovery_run_too_short(tmp_path, monkeypatch):
+    print("take a recovery run that stops before its second edge")
+    waves, _ = recovery_waves({})
+    short = {name: values[:5] for name, values in waves.items()}
+    short["time"] = np.linspace(20e-9, 21e-9, 5)
+    monkeypatch.setattr(study.edge_history, "simulate", lambda *arguments: short)
+    with pytest.raises(StudyError, match="no time point before its second edge"):
+        study.measure_recovery(job(study.measure_recovery, "recovery"), tmp_path, "")
+
+
+def test_draw_reports_clocked_edges():
+    print("summarize a draw whose clocked skews sit 3 ps below the settled ones")
+    jobs, results, sigmas = fake_draw()
+    found = draw.summarize(FIRST, FIRST_NETLIST, jobs, results, sigmas)
+    assert found["clocked"]["all"]["mean"] == pytest.approx(found["groups"]["all"]["mean"] - 3 * PS)
+    assert found["clocked"]["all"]["sigma"] == pytest.approx(found["groups"]["all"]["sigma"])
+    assert "Clocked sigma (ps)" in draw.section(found)
+
+
+@pytest.mark.parametrize("up, down", [((510.0, 500.0), (495.0, 500.0)), ((495.0, 500.0), (510.0, 500.0))])
+def test_shift_skews_from_settled_edges(tmp_path, up, down):
+    print(f"measure a gate shift whose raised gate gives {up} ps and lowered gate {down} ps")
+    time = np.linspace(0.0, SETTLED_STOP, 901)
+    for name, (tplh, tphl) in (("up", up), ("down", down)):
+        for edge, high_first, delay_ps in (("rise", False, tplh), ("fall", True, tphl)):
+            write_wrdata(tmp_path / f"{name}_{edge}.txt", {
+                "time": time, "v(a)": edges_wave(time, [A_RISE], VDD, high_first),
+                "v(x)": edges_wave(time, [A_RISE + delay_ps * PS], VDDH, high_first)})
+    figures, _ = draw.measure_shift(job(draw.measure_shift, "shift"), tmp_path, "")
+    assert figures["skew_up"] == pytest.approx((up[0] - up[1]) * PS, abs=0.01 * PS)
+    assert figures["skew_down"] == pytest.approx((down[0] - down[1]) * PS, abs=0.01 * PS)
+
+
+def test_shift_decks_write_what_is_read():
+    print("compare the wrdata lines of benches/study/shift.sp and draw.sp with the files the draw reads")
+    shift = [line.split()[1] for line in (BENCHES / "shift.sp").read_text().splitlines() if line.startswith("wrdata")]
+    assert sorted(shift) == ["down_fall.txt", "down_rise.txt", "up_fall.txt", "up_rise.txt"]
+    drawn = [line.split()[1] for line in (BENCHES / "draw.sp").read_text().splitlines() if line.startswith("wrdata")]
+    assert drawn == list(study.delay.RUNS.values())

@@ -25,6 +25,8 @@ ROWS = (
     ("cm_x1_tphl", "tpHL, worst drive and load (ps)", ""),
     ("cm_x1_mismatch", "\\|tpLH - tpHL\\|, worst (ps)", ""),
     ("cm_x1_mismatch_cold", "\\|tpLH - tpHL\\| at -40 C, worst (ps)", " temp=-40"),
+    ("cm_x1_history", "delay spread over the edge history, worse edge (ps)", ""),
+    ("cm_x1_pulse", "least pulse width on A, the longer of settled and clock (ps)", ""),
     ("cm_x1_dcd_500", "distortion at 500 MHz (%)", " period=2n"),
     ("cm_x1_dcd_100", "distortion at 100 MHz (%)", " period=10n"),
     ("cm_x1_ripple_tplh", "tpLH peak to peak under ripple (ps)", ""),
@@ -42,6 +44,15 @@ VARIANTS = (
 )
 
 SLEWS_PS = (20, 100, 200, 500, 1000, 2500)
+HISTORIES = ("settled", "clocked")
+
+# Rows of the history table: figure key after idle_ or the clock, label
+HISTORY_COLUMNS = (
+    ("least", "tpLH / tpHL after the least pulse width (ps)"),
+    ("1ns", "after 1 ns (ps)"), ("2ns", "after 2 ns (ps)"), ("5ns", "after 5 ns (ps)"), ("10ns", "after 10 ns (ps)"),
+    ("20ns", "after 20 ns (ps)"), ("50ns", "after 50 ns (ps)"), ("100ns", "after 100 ns (ps)"),
+    ("settled", "settled (ps)"), ("clock500", "in a 500 MHz clock (ps)"), ("clock100", "in a 100 MHz clock (ps)"),
+)
 
 
 class DatasheetError(Exception):
@@ -83,20 +94,38 @@ def worst(values, row, where):
     return max(found) if found else None
 
 
+# Command benches write their figures to command.log, deck benches' post scripts to post.log
+COMMAND_BENCHES = ("history",)
+
+
+def output_path(folder, bench, place):
+    name = "command.log" if bench in COMMAND_BENCHES else "post.log"
+    return Path(folder) / "spec" / bench / place / name
+
+
 def run_output(folder, bench, place):
     """Figures that one bench run printed, or None where it failed."""
     try:
-        return printed_figures(Path(folder) / "spec" / bench / place / "post.log")
+        return printed_figures(output_path(folder, bench, place))
     except CheckError:
         return None
 
 
 def failure_reason(folder, bench, place):
-    path = Path(folder) / "spec" / bench / place / "post.log"
+    path = output_path(folder, bench, place)
     if not path.is_file():
         return "not run"
     lines = [line.strip() for line in path.read_text(errors="replace").splitlines() if line.strip()]
     return lines[-1] if lines else "no output"
+
+
+def absent_reasons(folder, bench, place):
+    """Lines in which a command bench says why a figure has no value."""
+    path = output_path(folder, bench, place)
+    if not path.is_file():
+        return []
+    return [line.strip() for line in path.read_text(errors="replace").splitlines()
+            if line.startswith(f"{bench}: no ")]
 
 
 def cell(extracted, schematic, form):
@@ -115,16 +144,16 @@ def rows_table(extracted, schematic):
     return "\n".join(lines)
 
 
-def variants_table(extracted_folder, schematic_folder, place_suffix=""):
+def variants_table(extracted_folder, schematic_folder, place_suffix="", history="settled"):
     lines = ["| Drive and load | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
     outputs = {corner: (run_output(extracted_folder, "delay", corner + place_suffix),
                         run_output(schematic_folder, "delay", corner + place_suffix)) for corner in CORNERS}
     for variant, label in VARIANTS:
         entries = []
+        key = f"skew_{variant}_{history}_ps"
         for corner in CORNERS:
             after, before = outputs[corner]
-            entries.append(cell(after.get(f"skew_{variant}_ps") if after else None,
-                                before.get(f"skew_{variant}_ps") if before else None, "{:+.1f}"))
+            entries.append(cell(after.get(key) if after else None, before.get(key) if before else None, "{:+.1f}"))
         lines.append(f"| {label} | " + " | ".join(entries) + " |")
     return "\n".join(lines)
 
@@ -146,22 +175,46 @@ def slew_table(extracted_folder):
     for slew in SLEWS_PS:
         entries = []
         for corner in CORNERS:
-            figures = outputs[corner]
-            value = figures.get(f"skew_slew{slew}_ps") if figures else None
-            entries.append("{:+.1f}".format(value) if value is not None else "no value")
+            figures = outputs[corner] or {}
+            values = [figures.get(f"skew_slew{slew}_{history}_ps") for history in HISTORIES]
+            entries.append(" / ".join("{:+.1f}".format(value) if value is not None else "no value" for value in values))
         lines.append(f"| {slew} | " + " | ".join(entries) + " |")
+    return "\n".join(lines)
+
+
+def history_table(extracted_folder):
+    """tpLH / tpHL after each idle time and in each clock, at every corner."""
+    columns = [("least_pulse", "least pulse width on A, settled / clock")] + [
+        (f"idle_{key}", label) for key, label in HISTORY_COLUMNS]
+    lines = ["| History | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    outputs = {corner: run_output(extracted_folder, "history", corner) or {} for corner in CORNERS}
+    for key, label in columns:
+        entries = []
+        for corner in CORNERS:
+            figures = outputs[corner]
+            if key == "least_pulse":
+                names = ("least_pulse_settled_ps", "least_pulse_clock_ps")
+            elif key in ("idle_settled", "idle_clock500", "idle_clock100"):
+                names = tuple(f"{edge}_{key[5:]}_ps" for edge in ("tplh", "tphl"))
+            else:
+                names = tuple(f"{edge}_{key}_ps" for edge in ("tplh", "tphl"))
+            values = [figures.get(name) for name in names]
+            entries.append(" / ".join("{:.0f}".format(value) if value is not None else "n/a" for value in values))
+        lines.append(f"| {label} | " + " | ".join(entries) + " |")
     return "\n".join(lines)
 
 
 def failures(folder):
     out = []
     for bench, suffixes in (("delay", ("", "_temp_-40")), ("slew", ("",)),
-                            ("clock", ("_period_2n", "_period_10n")), ("ripple", ("",))):
+                            ("clock", ("_period_2n", "_period_10n")), ("ripple", ("",)), ("history", ("",))):
         for corner in CORNERS:
             for suffix in suffixes:
                 if run_output(folder, bench, corner + suffix) is None:
                     out.append(f"{bench} at {corner}{suffix.replace('_', ' ')}: "
                                f"{failure_reason(folder, bench, corner + suffix)}")
+                out += [f"{bench} at {corner}{suffix.replace('_', ' ')}: {reason}"
+                        for reason in absent_reasons(folder, bench, corner + suffix)]
     return out
 
 
@@ -185,23 +238,35 @@ def section(extracted_folder, schematic_folder):
     missed = failures(extracted_folder)
     missed_text = "\n".join(f"- {line}" for line in missed) if missed else "Every run gave its figures."
     return f"""
-These figures come from `signoff run signoff/spshift.toml` (signoff {version}) on the extracted netlist of commit {commit}, and the pre-layout figures beside them from `signoff sim signoff/spshift.toml delay slew clock ripple --schematic` on the same commit, so both columns come from the same benches. This section is written by `{COMMAND}` (`make datasheet`). Each entry reads extracted / pre-layout. The delay bench times each edge from a settled state, while the older pre-layout bench below times the second edges of a 10 ns period, so their pre-layout mismatches differ for this cell, whose delay depends on the time since its last edge.
+These figures come from `signoff run signoff/spshift.toml` (signoff {version}) on the extracted netlist of commit {commit}, and the pre-layout figures beside them from `signoff sim signoff/spshift.toml delay slew clock ripple history --schematic` on the same commit, so both columns come from the same benches. This section is written by `{COMMAND}` (`make datasheet`). Each entry reads extracted / pre-layout, and each row is the worst over settled and clocked edges.
 
 {rows_table(extracted, schematic)}
 
-The signed rise/fall mismatch (tpLH - tpHL, ps) of every drive and load of the delay bench:
+The signed rise/fall mismatch (tpLH - tpHL, ps) of every drive and load of the delay bench, settled edges:
 
 {variants_table(extracted_folder, schematic_folder)}
 
-The same at -40 C:
+Clocked edges:
+
+{variants_table(extracted_folder, schematic_folder, history="clocked")}
+
+Settled edges at -40 C:
 
 {variants_table(extracted_folder, schematic_folder, "_temp_-40")}
+
+Clocked edges at -40 C:
+
+{variants_table(extracted_folder, schematic_folder, "_temp_-40", "clocked")}
+
+The delay of each edge against its history after extraction (the history bench, standard driver, 5 fF), tpLH / tpHL in ps:
+
+{history_table(extracted_folder)}
 
 The measured 20% to 80% slew of A at tt, for the standard driver and the ideal ramps:
 
 {input_slew_table(extracted_folder)}
 
-The signed mismatch against the slew of an ideal ramp on A, 20 fF, after extraction (the slew bench):
+The signed mismatch against the slew of an ideal ramp on A, 20 fF, after extraction (the slew bench), settled / clocked:
 
 {slew_table(extracted_folder)}
 

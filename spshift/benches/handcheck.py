@@ -34,6 +34,11 @@ RIPPLE_MEASURE_TOLERANCE_PS = 0.3
 RIPPLE_TOLERANCE_PS = 1.0
 RIPPLE_TOLERANCE_SHARE = 0.25
 
+# Pulses on either side of the least pulse width, and the share of VDDH that X must reach to follow one
+PULSE_LONG = 1.1
+PULSE_SHORT = 0.7
+PULSE_REACH = 0.9
+
 
 class CheckError(Exception):
     """A hand check that cannot be made."""
@@ -67,9 +72,9 @@ def figure(figures, name, source):
     return figures[name]
 
 
-def bench_figures(run, bench, folder):
-    """Figures of one bench run of the signoff run folder."""
-    path = Path(run) / "spec" / bench / folder / "post.log"
+def bench_figures(run, bench, folder, log="post.log"):
+    """Figures of one bench run of the signoff run folder; a command bench writes command.log."""
+    path = Path(run) / "spec" / bench / folder / log
     return printed_figures(path), f"{bench}/{folder}"
 
 
@@ -78,6 +83,12 @@ def compare(key, name, measured, reference, tolerance):
     return {"key": key, "name": name, "measured": measured, "reference": reference,
             "difference": difference, "tolerance": tolerance,
             "pass": abs(difference) <= tolerance}
+
+
+def below(key, name, measured, bound):
+    """A figure that must stay below a bound; the bound stands in the second column."""
+    return {"key": key, "name": name, "measured": measured, "reference": bound, "difference": measured - bound,
+            "tolerance": 0.0, "pass": measured < bound}
 
 
 def listed_misses(path):
@@ -98,7 +109,7 @@ def listed_misses(path):
 
 # second simulations
 
-def simulate(deck, run):
+def simulate(deck, run, extra=None):
     """Run one deck of benches/handcheck on the extracted cell at the hand-check point."""
     folder = BUILD / run
     if folder.exists():
@@ -106,32 +117,77 @@ def simulate(deck, run):
     folder.mkdir(parents=True)
     if not NETLIST.is_file():
         raise CheckError(f"no extracted netlist {NETLIST.relative_to(ROOT)}; run make first")
-    kit = ngspice.prepare_spiceinit(folder)
-    shutil.copy(DECKS / deck, folder / "deck.sp")
-    shutil.copy(NETLIST, folder / "cell.spice")
-    (folder / "point.inc").write_text(ngspice.point_include(POINT, {}))
     try:
+        ngspice.prepare_spiceinit(folder)
+        shutil.copy(DECKS / deck, folder / "deck.sp")
+        shutil.copy(NETLIST, folder / "cell.spice")
+        (folder / "point.inc").write_text(ngspice.point_include(POINT, extra or {}))
         return ngspice.simulate(folder), folder
     except ngspice.BenchError as error:
         raise CheckError(str(error)) from None
 
 
+def measured_results(deck, run, names, extra=None):
+    """RESULT figures of one second deck."""
+    log, _ = simulate(deck, run, extra)
+    try:
+        return ngspice.parse_results(log, names)
+    except ngspice.BenchError as error:
+        raise CheckError(f"second {run} run: {error}") from None
+
+
 # the checks
 
 def check_delay(run):
-    """Delay bench's 20 ps, 20 fF edges against ngspice measures of a second deck."""
+    """Delay bench's 20 ps, 20 fF edges, settled and clocked, against ngspice measures of separate decks."""
     figures, source = bench_figures(run, "delay", CORNER)
-    log, _ = simulate("delay.sp", "delay")
-    try:
-        second = ngspice.parse_results(log, ("tplh", "tphl"))
-    except ngspice.BenchError as error:
-        raise CheckError(f"second delay run: {error}") from None
+    rise = measured_results("delay_rise.sp", "delay_rise", ("tplh",))
+    fall = measured_results("delay_fall.sp", "delay_fall", ("tphl",))
+    clocked = measured_results("delay_clocked.sp", "delay_clocked", ("tplh", "tphl"))
+    second = {"settled": {"tplh": rise["tplh"], "tphl": fall["tphl"]}, "clocked": clocked}
+    return [compare(f"delay_{history}_{edge}", f"{label}, {history}, 20 ps ramp, 20 fF (ps)",
+                    figure(figures, f"{edge}_fast20_{history}_ps", source), second[history][edge] * 1e12,
+                    DELAY_TOLERANCE_PS)
+            for history in ("settled", "clocked") for edge, label in (("tplh", "tpLH"), ("tphl", "tpHL"))]
+
+
+def history_results(history, delays):
+    """Compare the history bench's settled and 10 ns delays with the delay bench's settled and clocked ones."""
+    results = []
+    for key, label, other in (("settled", "settled", "settled"), ("10ns", "after 10 ns idle", "clocked")):
+        for edge, name in (("tplh", "tpLH"), ("tphl", "tpHL")):
+            results.append(compare(f"history_{key}_{edge}", f"{name} {label}, history against delay bench {other} (ps)",
+                                   history[f"{edge}_{key}"], delays[f"{edge}_{other}"], DELAY_TOLERANCE_PS))
+    return results
+
+
+def pulse_results(found):
+    """X follows pulses longer than the least pulse width and misses pulses well below it."""
+    reach = {}
+    for width in ("long", "short"):
+        reach[width] = min(found[f"{width}_up_peak"], 1 - found[f"{width}_down_dip"],
+                           1 - found[f"{width}_up_end"], found[f"{width}_down_end"])
     return [
-        compare("delay_tplh", "tpLH, 20 ps ramp, 20 fF (ps)", figure(figures, "tplh_fast20_ps", source),
-                second["tplh"] * 1e12, DELAY_TOLERANCE_PS),
-        compare("delay_tphl", "tpHL, 20 ps ramp, 20 fF (ps)", figure(figures, "tphl_fast20_ps", source),
-                second["tphl"] * 1e12, DELAY_TOLERANCE_PS),
+        compare("pulse_long", f"X swing at {PULSE_LONG:g} times the least pulse width, share of VDDH",
+                reach["long"], 1.0, 1 - PULSE_REACH),
+        below("pulse_short", f"X swing at {PULSE_SHORT:g} times the least pulse width, share of VDDH (below)",
+              reach["short"], PULSE_REACH),
     ]
+
+
+def check_history(run):
+    """History bench against the delay bench, and its least pulse width against pulses of a second deck."""
+    history, source = bench_figures(run, "history", CORNER, "command.log")
+    delays, delay_source = bench_figures(run, "delay", CORNER)
+    found = {f"{edge}_{key}": figure(history, f"{edge}_{name}_ps", source)
+             for edge in ("tplh", "tphl") for key, name in (("settled", "settled"), ("10ns", "idle_10ns"))}
+    bench = {f"{edge}_{other}": figure(delays, f"{edge}_drive5_{other}_ps", delay_source)
+             for edge in ("tplh", "tphl") for other in ("settled", "clocked")}
+    least = figure(history, "least_pulse_settled_ps", source) * 1e-12
+    widths = {"long_width": f"{PULSE_LONG * least:.6g}", "short_width": f"{PULSE_SHORT * least:.6g}"}
+    names = tuple(f"{width}_{item}" for width in ("long", "short")
+                  for item in ("up_peak", "up_end", "down_dip", "down_end"))
+    return history_results(found, bench) + pulse_results(measured_results("pulse.sp", "pulse", names, widths))
 
 
 def expected_distortion(tplh_ps, tphl_ps, period_ps):
@@ -154,14 +210,11 @@ def check_duty(run):
     clock, clock_source = bench_figures(run, "clock", f"{CORNER}_period_10n")
     delays, delay_source = bench_figures(run, "delay", CORNER)
     measured = figure(clock, "dcd_signed_pct", clock_source)
-    isolated = (figure(delays, "tplh_drive20_ps", delay_source), figure(delays, "tphl_drive20_ps", delay_source))
+    isolated = (figure(delays, "tplh_drive20_settled_ps", delay_source),
+                figure(delays, "tphl_drive20_settled_ps", delay_source))
 
     # edges of the same clock in a second deck, measured by ngspice
-    log, _ = simulate("clock.sp", "clock")
-    try:
-        second = ngspice.parse_results(log, ("tplh", "tphl"))
-    except ngspice.BenchError as error:
-        raise CheckError(f"second clock run: {error}") from None
+    second = measured_results("clock.sp", "clock", ("tplh", "tphl"))
     return duty_results(measured, (second["tplh"] * 1e12, second["tphl"] * 1e12), isolated)
 
 
@@ -194,13 +247,9 @@ def check_ripple_measures(run):
     from spshift.benches import ripple
 
     bench = ripple_figures(run)
-    log, _ = simulate("ripple.sp", "ripple")
     numbers = range(ripple.WARMUP + 1, ripple.WARMUP + ripple.EDGES + 1)
     names = [f"{edge}_{number}" for edge in ("tplh", "tphl") for number in numbers]
-    try:
-        edges = ngspice.parse_results(log, names)
-    except ngspice.BenchError as error:
-        raise CheckError(f"second ripple run: {error}") from None
+    edges = measured_results("ripple.sp", "ripple", names)
     measured = {edge: spread([edges[f"{edge}_{number}"] for number in numbers]) * 1e12
                 for edge in ("tplh", "tphl")}
     return ripple_measure_results(bench, measured)
@@ -220,6 +269,7 @@ def check_ripple_steps(run):
 
 
 CHECKS = (
+    ("history", check_history),
     ("ripple_steps", check_ripple_steps),
     ("ripple_measures", check_ripple_measures),
     ("duty", check_duty),

@@ -91,7 +91,7 @@ def stop_time(stimuli):
     return max(stimulus.edges[-1] for stimulus in stimuli) + WINDOW
 
 
-def deck(title, target, stimuli):
+def deck(title, target, stimuli, probes=()):
     lines = [title] + [f".include {path}" for path in target.includes] + [
         "",
         "* Standard driver, two inverters sized as sg13g2_inv_1",
@@ -122,7 +122,7 @@ def deck(title, target, stimuli):
         "set wr_singlescale",
         "set wr_vecnames",
         f"tran 10p {spice_time(stop_time(stimuli))} 0 {MAX_STEP}",
-        "wrdata waves.txt " + " ".join(vectors),
+        "wrdata waves.txt " + " ".join(vectors + list(probes)),
         ".endc",
         ".end",
     ]
@@ -149,7 +149,7 @@ def failed_lines(log):
     return found
 
 
-def simulate(target, folder, run, stimuli):
+def simulate(target, folder, run, stimuli, probes=()):
     """Run one deck in its own folder; return its waveforms."""
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not installed")
@@ -157,7 +157,7 @@ def simulate(target, folder, run, stimuli):
     if place.exists():
         shutil.rmtree(place)
     place.mkdir(parents=True)
-    (place / "deck.sp").write_text(deck(f"history run {run}", target, stimuli))
+    (place / "deck.sp").write_text(deck(f"history run {run}", target, stimuli, probes))
     if target.spiceinit:
         (place / ".spiceinit").write_text(kit_spiceinit())
     completed = subprocess.run(["ngspice", "-b", "deck.sp", "-o", "ngspice.log"], cwd=place,

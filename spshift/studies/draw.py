@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from spshift.benches import delay
+from spshift.benches import waveform as wf
 from spshift.benches.ngspice import Point
 from spshift.studies import candidates as registry
 from spshift.studies.candidates import SetupError
@@ -95,29 +96,32 @@ def jobs(candidate, text, samples=SAMPLES):
 
 
 def measure_draw(job, folder, log):
-    found = delay.measure(read_waves(folder, "draw.txt"), job.point.vdd, job.point.vddh, "a", "x")
-    return {"tplh": found["tplh"], "tphl": found["tphl"], "skew": found["skew"]}, []
+    """tpLH - tpHL of one sample, settled and clocked."""
+    found = delay.measure(wf.read_runs(folder, delay.RUNS), job.point.vdd, job.point.vddh, "a", "x")
+    return {"skew": found["settled"]["skew"], "skew_clocked": found["clocked"]["skew"]}, []
 
 
 def measure_shift(job, folder, log):
+    """Settled tpLH - tpHL with the gate raised and lowered."""
     figures = {}
     for name in ("up", "down"):
-        found = delay.measure(read_waves(folder, f"{name}.txt"), job.point.vdd, job.point.vddh, "a", "x")
-        figures[f"skew_{name}"] = found["skew"]
+        rise, _ = delay.single_edge(read_waves(folder, f"{name}_rise.txt"), job.point.vdd, job.point.vddh, "a", "x", True)
+        fall, _ = delay.single_edge(read_waves(folder, f"{name}_fall.txt"), job.point.vdd, job.point.vddh, "a", "x", False)
+        figures[f"skew_{name}"] = rise.delay - fall.delay
     return figures, []
 
 
-def statistics(samples):
+def statistics(samples, key="skew"):
     """Mean, standard deviation and worst of the samples that switched; failed samples listed."""
     good = [sample for sample in samples if sample["error"] is None]
     failed = [sample for sample in samples if sample["error"] is not None]
-    values = np.array([sample["skew"] for sample in good])
+    values = np.array([sample[key] for sample in good])
     summary = {"samples": len(samples), "failed": failed, "mean": None, "sigma": None, "worst": None}
     if len(values) >= 2:
         summary["mean"] = float(np.mean(values))
         summary["sigma"] = float(np.std(values, ddof=1))
-        worst = max(good, key=lambda sample: abs(sample["skew"]))
-        summary["worst"] = {"seed": worst["seed"], "skew": worst["skew"]}
+        worst = max(good, key=lambda sample: abs(sample[key]))
+        summary["worst"] = {"seed": worst["seed"], "skew": worst[key]}
     return summary
 
 
@@ -166,7 +170,7 @@ def summarize(candidate, text, draw_jobs, results, sigmas=None):
             continue
         group = job.run.rsplit("_", 1)[0]
         samples.setdefault(group, []).append({
-            "seed": job.seed, "skew": result["figures"].get("skew"),
+            "seed": job.seed, "skew": result["figures"].get("skew"), "skew_clocked": result["figures"].get("skew_clocked"),
             "error": "; ".join(result["errors"]) if result["errors"] else None})
 
     # the seed repeats and the samples differ
@@ -174,9 +178,11 @@ def summarize(candidate, text, draw_jobs, results, sigmas=None):
     first = next(sample for sample in samples["all"] if sample["seed"] == 1)
     if repeat["error"] or first["error"]:
         raise SetupError("seed 1 failed, so the repeat cannot be checked")
-    if abs(repeat["skew"] - first["skew"]) > 1e-15:
-        raise SetupError(f"seed 1 gave {first['skew'] * 1e12:.3f} ps and then {repeat['skew'] * 1e12:.3f} ps")
+    for key in ("skew", "skew_clocked"):
+        if abs(repeat[key] - first[key]) > 1e-15:
+            raise SetupError(f"seed 1 gave {first[key] * 1e12:.3f} ps and then {repeat[key] * 1e12:.3f} ps")
     groups = {group: statistics(found) for group, found in samples.items()}
+    clocked = {group: statistics(found, "skew_clocked") for group, found in samples.items()}
     if not groups["all"]["sigma"]:
         raise SetupError("the samples of the draw do not differ")
 
@@ -190,7 +196,8 @@ def summarize(candidate, text, draw_jobs, results, sigmas=None):
         if members:
             group_rss[group] = math.sqrt(sum(value ** 2 for value in members))
     undrawn = [device.name for device in netlist.devices if device.model in UNDRAWN]
-    return {"candidate": candidate.name, "groups": groups, "samples": samples, "repeat": repeat, "devices": devices,
+    return {"candidate": candidate.name, "groups": groups, "clocked": clocked, "samples": samples, "repeat": repeat,
+            "devices": devices,
             "group_rss": group_rss, "top": devices[:TOP], "comparison": compare(groups, devices), "undrawn": undrawn}
 
 
@@ -208,23 +215,27 @@ def section(draw):
     for group, summary in draw["groups"].items():
         label = "every device" if group == "all" else f"{group} alone"
         rss = draw["group_rss"].get(group)
+        clocked = draw.get("clocked", {}).get(group, {"mean": None, "sigma": None})
         rows.append([label, ps(summary["mean"], "{:+.2f}"), ps(summary["sigma"], "{:.2f}"),
                      ps(summary["worst"]["skew"], "{:+.2f}") + f" (seed {summary['worst']['seed']})"
-                     if summary["worst"] else "n/a", str(len(summary["failed"])), ps(rss, "{:.2f}")])
+                     if summary["worst"] else "n/a", ps(clocked["mean"], "{:+.2f}"), ps(clocked["sigma"], "{:.2f}"),
+                     str(len(summary["failed"])), ps(rss, "{:.2f}")])
     top = [[item["device"], item["model"], f"{item['sensitivity'] * 1e12 / 1e3:+.3f}", f"{item['sigma_vt'] * 1e3:.2f}",
             f"{item['contribution'] * 1e12:+.2f}"] for item in draw["top"]]
     comparison = draw["comparison"]
     return "\n\n".join([
         f"### Mismatch draw of {draw['candidate']}",
         f"The draw runs {whole['samples']} samples at tt with the kit's mos_tt_mismatch and res_typ_mismatch "
-        f"sections, sample n with seed n, and measures tpLH - tpHL of the standard driver into 5 fF. Each group "
+        f"sections, sample n with seed n, and measures tpLH - tpHL of the standard driver into 5 fF with settled "
+        f"edges (each from its own operating point) and with clocked edges ({delay.CLOCK_HALF * 1e9:g} ns apart). "
+        f"The threshold sensitivities and their comparison below use the settled edges. Each group "
         f"draw repeats the samples with mismatch on for one device model only (mm_ok=0 on every other device). "
         f"The standard driver has no mismatch, and the largest time step is {MAX_STEP * 1e12:g} ps rather than the "
         f"delay deck's 20 ps, so that a {SHIFT * 1e3:g} mV shift below stands clear of time-step noise. " + undrawn_text + failed_text,
-        markdown(["Mismatch on", "Mean (ps)", "Sigma (ps)", "Worst (ps)", "Failed samples",
-                        "Threshold root-sum-square (ps)"], rows),
+        markdown(["Mismatch on", "Settled mean (ps)", "Settled sigma (ps)", "Settled worst (ps)", "Clocked mean (ps)",
+                  "Clocked sigma (ps)", "Failed samples", "Threshold root-sum-square (ps)"], rows),
         f"The threshold sensitivities come from a {SHIFT * 1e3:g} mV source in series with each gate, raised and "
-        f"lowered at tt without mismatch, times the kit's threshold sigma delvto_mm / sqrt(m w l) of each device, "
+        f"lowered at tt without mismatch on settled edges, times the kit's threshold sigma delvto_mm / sqrt(m w l) of each device, "
         f"with delvto_mm read from sg13g2_moslv_mismatch.lib and sg13g2_moshv_mismatch.lib. A positive "
         f"sensitivity means that tpLH - tpHL grows with the device's threshold magnitude. These are the "
         f"{len(draw['top'])} largest contributions, which show where matching area pays.",
@@ -244,7 +255,9 @@ def ps(value, form):
 
 def summary_text(draw):
     whole = draw["groups"]["all"]
-    lines = [f"draw of {draw['candidate']}: mean {ps(whole['mean'], '{:+.2f}')} ps, sigma {ps(whole['sigma'], '{:.2f}')} ps, "
+    clocked = draw.get("clocked", {}).get("all", {"sigma": None})
+    lines = [f"draw of {draw['candidate']}: mean {ps(whole['mean'], '{:+.2f}')} ps, sigma {ps(whole['sigma'], '{:.2f}')} ps "
+             f"settled and {ps(clocked['sigma'], '{:.2f}')} ps clocked, "
              f"{len(whole['failed'])} of {whole['samples']} samples failed"]
     for group, summary in draw["groups"].items():
         if group != "all":

@@ -81,7 +81,8 @@ def prepare(job):
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     ngspice.prepare_spiceinit(folder)
-    shutil.copy(BENCHES / job.deck, folder / "deck.sp")
+    if job.deck:
+        shutil.copy(BENCHES / job.deck, folder / "deck.sp")
     netlist = registry.parse(job.netlist, job.candidate.name)
     (folder / "cell.spice").write_text(registry.study_copy(
         job.candidate, job.netlist, mismatch_off=job.mismatch_off, shifted=job.shifted))
@@ -94,8 +95,12 @@ def execute(job):
     """Simulate and measure one job; return its figures and the errors of figures it could not measure."""
     try:
         folder = prepare(job)
-        log = ngspice.simulate(folder)
-        check_log(log)
+
+        # A job without a deck of its own runs its decks in its measurement
+        log = ""
+        if job.deck:
+            log = ngspice.simulate(folder)
+            check_log(log)
         figures, errors = job.measure(job, folder, log)
     except MEASURE_ERRORS as error:
         return {"figures": {}, "errors": [str(error)]}
@@ -131,6 +136,8 @@ def run_jobs(jobs, workers, progress=print):
 
 def job_weight(job):
     weight = DECK_WEIGHTS.get(job.deck, 2)
+    if job.run == "history":
+        weight = 80
     if job.run.endswith("100u"):
         weight = 20
     if job.run == "clock_100":

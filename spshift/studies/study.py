@@ -16,6 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from spshift.benches import clock, delay, ngspice
+from spshift.benches import history as edge_history
 from spshift.benches import waveform as wf
 from spshift.benches.datasheet import replace_section
 from spshift.studies import candidates as registry
@@ -65,6 +66,12 @@ SWITCH_EDGES = (("rise", "A rising"), ("fall", "A falling"))
 SWITCH_STOP = 10e-9
 SWITCH_STEP = 2e-12
 
+# Recovery run of the chosen design: nodes read this long before the edge that ends the idle time, the largest departures kept
+RECOVERY_IDLE = 10e-9
+RECOVERY_LEAD = 50e-12
+RECOVERY_TOP = 6
+DEFAULT_RECOVERY = ("cm_second",)
+
 # Process ratings and bench floors
 THICK_OXIDE_RATING = 3.3
 SATURATION_FLOOR = 0.0
@@ -79,7 +86,7 @@ RPPD_HEAD = 0.86e-6
 ROWS = (
     "cm_x1_tplh", "cm_x1_tphl", "cm_x1_mismatch", "cm_x1_dcd_500", "cm_x1_dcd_100",
     "cm_x1_ripple_tplh", "cm_x1_ripple_tphl", "cm_x1_swing", "cm_x1_static_vddh_ff",
-    "cm_x1_sequencing", "cm_x1_thin_vdd_off",
+    "cm_x1_sequencing", "cm_x1_thin_vdd_off", "cm_x1_history", "cm_x1_pulse",
 )
 
 # Sequencing runs: name, label
@@ -252,8 +259,8 @@ def measure_op(job, folder, log):
 
 
 def measure_delay(job, folder, log):
-    """Delays of every drive variant, the VDDH step and the output overshoot."""
-    waves = read_waves(folder, "delay.txt")
+    """Settled and clocked delays of every drive variant, the VDDH step and the output overshoot."""
+    runs = wf.read_runs(folder, delay.RUNS)
     vdd, vddh = job.point.vdd, job.point.vddh
     figures = {}
     errors = []
@@ -261,39 +268,44 @@ def measure_delay(job, folder, log):
     # six drive variants at the point's VDDH
     for name, a_node, x_node, instance in delay.VARIANTS:
         try:
-            found = delay.measure(waves, vdd, vddh, a_node, x_node, instance)
+            found = delay.measure(runs, vdd, vddh, a_node, x_node, instance)
         except wf.BenchError as error:
             errors.append(f"{name}: {error}")
             continue
-        figures[f"{name}_tplh"] = found["tplh"]
-        figures[f"{name}_tphl"] = found["tphl"]
-        figures[f"{name}_skew"] = found["skew"]
+        for history in delay.HISTORIES:
+            for edge in ("tplh", "tphl", "skew"):
+                figures[f"{name}_{history}_{edge}"] = found[history][edge]
 
     # standard driver, 20 fF, at VDDH less and more than the point's
     for name, a_node, x_node, offset in STEP_VARIANTS:
         try:
-            found = delay.measure(waves, vdd, vddh + offset, a_node, x_node)
+            found = delay.measure(runs, vdd, vddh + offset, a_node, x_node)
         except wf.BenchError as error:
             errors.append(f"VDDH {offset:+g} V: {error}")
             continue
-        for edge in ("tplh", "tphl"):
-            figures[f"step_{name}_{edge}"] = found[edge]
-    if all(f"{key}_tplh" in figures for key in ("drive20", "step_low", "step_high")):
-        for edge in ("tplh", "tphl"):
-            nominal = figures[f"drive20_{edge}"]
-            shifted = [figures[f"step_{name}_{edge}"] for name, _, _, _ in STEP_VARIANTS]
-            figures[f"step_{edge}_down"] = shifted[0] - nominal
-            figures[f"step_{edge}_up"] = shifted[1] - nominal
-            figures[f"step_{edge}_pp"] = max(shifted + [nominal]) - min(shifted + [nominal])
+        for history in delay.HISTORIES:
+            for edge in ("tplh", "tphl"):
+                figures[f"step_{name}_{history}_{edge}"] = found[history][edge]
+    for history in delay.HISTORIES:
+        if all(f"{key}_{history}_tplh" in figures for key in ("drive20", "step_low", "step_high")):
+            for edge in ("tplh", "tphl"):
+                nominal = figures[f"drive20_{history}_{edge}"]
+                shifted = [figures[f"step_{name}_{history}_{edge}"] for name, _, _, _ in STEP_VARIANTS]
+                figures[f"step_{history}_{edge}_down"] = shifted[0] - nominal
+                figures[f"step_{history}_{edge}_up"] = shifted[1] - nominal
+                figures[f"step_{history}_{edge}_pp"] = max(shifted + [nominal]) - min(shifted + [nominal])
 
-    # undershoot and overshoot of every output after the first nanosecond
-    time_axis = wf.vector(waves, "time")
-    late = time_axis >= OVERSHOOT_START
-    outputs = [(wf.vector(waves, f"v({x_node})"), wf.vector(waves, "v(vddh)")) for _, _, x_node, _ in delay.VARIANTS]
-    outputs += [(wf.vector(waves, f"v({x_node})"), wf.vector(waves, f"v(vddh_{name})"))
-                for name, _, x_node, _ in STEP_VARIANTS]
-    figures["undershoot"] = float(min(np.min(x[late]) for x, _ in outputs))
-    figures["overshoot"] = float(max(np.max(x[late] - rail[late]) for x, rail in outputs))
+    # undershoot and overshoot of every output after the first nanosecond of every run
+    lows, highs = [], []
+    for waves in runs.values():
+        late = wf.vector(waves, "time") >= OVERSHOOT_START
+        outputs = [(wf.vector(waves, f"v({x_node})"), wf.vector(waves, "v(vddh)")) for _, _, x_node, _ in delay.VARIANTS]
+        outputs += [(wf.vector(waves, f"v({x_node})"), wf.vector(waves, f"v(vddh_{name})"))
+                    for name, _, x_node, _ in STEP_VARIANTS]
+        lows += [float(np.min(x[late])) for x, _ in outputs]
+        highs += [float(np.max(x[late] - rail[late])) for x, rail in outputs]
+    figures["undershoot"] = min(lows)
+    figures["overshoot"] = max(highs)
     return figures, errors
 
 
@@ -422,6 +434,61 @@ def first_rise(time_axis, values, level, after, name):
     raise StudyError(f"{name} is never crossed rising after {after:.4g} s")
 
 
+def history_target(folder):
+    """The study's cell under test for the history bench, its EN tied to VDD."""
+    return edge_history.Target(includes=(str(Path(folder) / "point.inc"), str(Path(folder) / "cell.spice")),
+                               dut="x{name} {a} en {x} vdd vddh 0 study_dut", supplies=("ven en 0 {vdd}",))
+
+
+def measure_history(job, folder, log):
+    """Least pulse width and the delay of each edge after every idle time and in steady clocks."""
+    bench = edge_history.Bench(history_target(folder), folder, job.point.vdd, job.point.vddh)
+    try:
+        found, absent = edge_history.measure(bench)
+    except edge_history.SimulationError as error:
+        raise StudyError(str(error)) from None
+    figures = {key: found[key] for key in ("least_pulse_settled", "least_pulse_clock") if key in found}
+    for edge in ("tplh", "tphl"):
+        if f"{edge}_spread" in found:
+            figures[f"history_{edge}_spread"] = found[f"{edge}_spread"]
+    if "idle" in found:
+        least = min(found["idle"])
+        figures["history_least_idle"] = least
+        figures["history_settled"] = list(found["settled"])
+        figures["history_idle"] = {edge_history.idle_label(idle, least): list(pair)
+                                   for idle, pair in found["idle"].items()}
+        figures["history_clocks"] = {label: list(pair) for label, pair in found.get("clocks", {}).items()}
+    return figures, absent
+
+
+def measure_recovery(job, folder, log):
+    """Nodes furthest from their settled level just before the edge that ends an idle time of RECOVERY_IDLE."""
+    netlist = registry.parse(job.netlist, job.candidate.name)
+    pins = {pin.lower() for pin in registry.STUDY_PINS}
+    nets = sorted(net for net in netlist.nets() if net.lower() not in pins | {"0"})
+    stimuli = edge_history.pulses(RECOVERY_IDLE)
+    probes = [f"v(x{stimulus.name}.{net.lower()})" for stimulus in stimuli for net in nets]
+    try:
+        waves = edge_history.simulate(history_target(folder), folder, "recovery", stimuli, probes)
+    except edge_history.SimulationError as error:
+        raise StudyError(str(error)) from None
+    time_axis = wf.vector(waves, "time")
+    before = int(np.searchsorted(time_axis, edge_history.START + RECOVERY_IDLE - RECOVERY_LEAD)) - 1
+    if before <= 0:
+        raise StudyError("the recovery run has no time point before its second edge")
+
+    # A high for the idle time against A settled high, and A low against A settled low
+    rows = []
+    for net in nets:
+        for state, now, settled in (("A high", "positive", "negative"), ("A low", "negative", "positive")):
+            level = wf.vector(waves, f"v(x{now}.{net.lower()})")[before]
+            reference = wf.vector(waves, f"v(x{settled}.{net.lower()})")[0]
+            rows.append({"net": net, "state": state, "level": float(level), "settled": float(reference),
+                         "departure": float(level - reference)})
+    rows.sort(key=lambda row: abs(row["departure"]), reverse=True)
+    return {"recovery": rows[:RECOVERY_TOP]}, []
+
+
 def measure_disabled(job, folder, log):
     """Settled state with EN low: supply current, node extremes and thick-oxide terminal voltage."""
     figures, errors = measure_op(job, folder, log)
@@ -507,6 +574,7 @@ def point_jobs(candidate, text, point):
             params=(("loss_start", LOSS_START), ("ramp", LOSS_FALL)),
             csparams=(("max_step", LOSS_STEP), ("stop", LOSS_STOP))),
     ]
+    jobs.append(Job(candidate, text, point, point.name, "history", None, measure_history))
     for label, period in CLOCKS:
         jobs.append(Job(candidate, text, point, point.name, f"clock_{label}", "clock.sp", measure_clock,
                         params=(("period", period),)))
@@ -522,6 +590,21 @@ def point_jobs(candidate, text, point):
                         params=(("en_fall", EN_FALL), ("en_edge", EN_EDGE)),
                         csparams=(("max_step", EN_STEP), ("stop", EN_STOP))))
     return jobs
+
+
+def recovery_report(jobs, results):
+    """{candidate: {point: rows or the error}} of the recovery runs."""
+    found = {}
+    for job in jobs:
+        result = results[job]
+        entry = result["figures"].get("recovery")
+        found.setdefault(job.candidate.name, {})[job.place] = (
+            {"rows": entry} if entry is not None else {"error": "; ".join(result["errors"]) or "no rows"})
+    return found
+
+
+def recovery_jobs(candidate, text, points):
+    return [Job(candidate, text, point, point.name, "recovery", None, measure_recovery) for point in points]
 
 
 def grid_jobs(candidate, text):
@@ -555,12 +638,15 @@ def judge_point(figures, limits):
     def have(*keys):
         return all(figures.get(key) is not None for key in keys)
 
-    # delays, every variant
-    for name in DELAY_VARIANTS:
-        if have(f"{name}_tplh", f"{name}_tphl"):
-            checks.append(row_check(f"{name} tpLH", figures[f"{name}_tplh"], limits["cm_x1_tplh"]))
-            checks.append(row_check(f"{name} tpHL", figures[f"{name}_tphl"], limits["cm_x1_tphl"]))
-            checks.append(row_check(f"{name} |tpLH - tpHL|", abs(figures[f"{name}_skew"]), limits["cm_x1_mismatch"]))
+    # delays, every variant and history
+    for history in delay.HISTORIES:
+        for name in DELAY_VARIANTS:
+            key = f"{name}_{history}"
+            if have(f"{key}_tplh", f"{key}_tphl"):
+                checks.append(row_check(f"{name} {history} tpLH", figures[f"{key}_tplh"], limits["cm_x1_tplh"]))
+                checks.append(row_check(f"{name} {history} tpHL", figures[f"{key}_tphl"], limits["cm_x1_tphl"]))
+                checks.append(row_check(f"{name} {history} |tpLH - tpHL|", abs(figures[f"{key}_skew"]),
+                                        limits["cm_x1_mismatch"]))
 
     # clock distortion, either sign
     for label, _ in CLOCKS:
@@ -568,10 +654,20 @@ def judge_point(figures, limits):
             checks.append(row_check(f"distortion {label} MHz", abs(figures[f"dcd_{label}"]), limits[f"cm_x1_dcd_{label}"]))
 
     # delay change over VDDH +-0.1 V, peak to peak
+    for history in delay.HISTORIES:
+        for edge, label in (("tplh", "tpLH"), ("tphl", "tpHL")):
+            if have(f"step_{history}_{edge}_pp"):
+                checks.append(row_check(f"{history} {label} change over VDDH +-{VDDH_STEP:g} V",
+                                        figures[f"step_{history}_{edge}_pp"], limits[f"cm_x1_ripple_{edge}"]))
+
+    # history and least pulse width
     for edge, label in (("tplh", "tpLH"), ("tphl", "tpHL")):
-        if have(f"step_{edge}_pp"):
-            checks.append(row_check(f"{label} change over VDDH +-{VDDH_STEP:g} V", figures[f"step_{edge}_pp"],
-                                    limits[f"cm_x1_ripple_{edge}"]))
+        if have(f"history_{edge}_spread"):
+            checks.append(row_check(f"{label} spread over the history", figures[f"history_{edge}_spread"],
+                                    limits["cm_x1_history"]))
+    for kind, label in (("settled", "from a settled state"), ("clock", "inside a clock")):
+        if have(f"least_pulse_{kind}"):
+            checks.append(row_check(f"least pulse width {label}", figures[f"least_pulse_{kind}"], limits["cm_x1_pulse"]))
 
     # operating points
     if have("swing"):
@@ -752,14 +848,21 @@ def figure_tables(report, points, enable):
     labels = {"drive5": "standard driver, 5 fF", "drive20": "standard driver, 20 fF",
               "fast5": "20 ps ramp, 5 fF", "fast20": "20 ps ramp, 20 fF",
               "slow5": "200 ps ramp, 5 fF", "slow20": "200 ps ramp, 20 fF"}
-    for name in DELAY_VARIANTS:
-        add(f"Delay, {labels[name]}", "tpLH / tpHL / tpLH - tpHL (ps)",
-            [(f"{name}_tplh", 1e12, "{:.0f}"), (f"{name}_tphl", 1e12, "{:.0f}"), (f"{name}_skew", 1e12, "{:+.0f}")])
-    for edge, label in (("tplh", "tpLH"), ("tphl", "tpHL")):
-        add(f"{label} change with VDDH, standard driver, 20 fF",
-            f"at -{VDDH_STEP:g} V / at +{VDDH_STEP:g} V / peak to peak (ps)",
-            [(f"step_{edge}_down", 1e12, "{:+.1f}"), (f"step_{edge}_up", 1e12, "{:+.1f}"),
-             (f"step_{edge}_pp", 1e12, "{:.1f}")])
+    for history in delay.HISTORIES:
+        for name in DELAY_VARIANTS:
+            key = f"{name}_{history}"
+            add(f"Delay, {labels[name]}, {history} edges", "tpLH / tpHL / tpLH - tpHL (ps)",
+                [(f"{key}_tplh", 1e12, "{:.0f}"), (f"{key}_tphl", 1e12, "{:.0f}"), (f"{key}_skew", 1e12, "{:+.0f}")])
+    for history in delay.HISTORIES:
+        for edge, label in (("tplh", "tpLH"), ("tphl", "tpHL")):
+            add(f"{label} change with VDDH, standard driver, 20 fF, {history} edges",
+                f"at -{VDDH_STEP:g} V / at +{VDDH_STEP:g} V / peak to peak (ps)",
+                [(f"step_{history}_{edge}_down", 1e12, "{:+.1f}"), (f"step_{history}_{edge}_up", 1e12, "{:+.1f}"),
+                 (f"step_{history}_{edge}_pp", 1e12, "{:.1f}")])
+    add("Least pulse width on A", "from a settled state / inside a clock (ps)",
+        [("least_pulse_settled", 1e12, "{:.0f}"), ("least_pulse_clock", 1e12, "{:.0f}")])
+    add("Edge history, standard driver, 5 fF", "spread of tpLH / spread of tpHL (ps)",
+        [("history_tplh_spread", 1e12, "{:.1f}"), ("history_tphl_spread", 1e12, "{:.1f}")])
     add("Output undershoot and overshoot", "lowest X / highest X above its VDDH (mV)",
         [("undershoot", 1e3, "{:+.0f}"), ("overshoot", 1e3, "{:+.0f}")])
     add("Clock distortion, X less A", "500 MHz / 100 MHz (%)", [("dcd_500", 1, "{:+.2f}"), ("dcd_100", 1, "{:+.2f}")])
@@ -780,8 +883,8 @@ def figure_tables(report, points, enable):
     add("Thin oxide with VDD off", "largest thin-oxide terminal voltage / VC (V)",
         [("vdd_off_thin_max", 1, "{:.3f}"), ("vdd_off_vc", 1, "{:.3f}")])
     if enable:
-        add("Enable variant, EN high", "tpLH / tpHL, standard driver, 20 fF (ps)",
-            [("drive20_tplh", 1e12, "{:.0f}"), ("drive20_tphl", 1e12, "{:.0f}")], True)
+        add("Enable variant, EN high", "settled tpLH / tpHL, standard driver, 20 fF (ps)",
+            [("drive20_settled_tplh", 1e12, "{:.0f}"), ("drive20_settled_tphl", 1e12, "{:.0f}")], True)
         add("Enable variant, X after EN falls", "A low / A high (V)",
             [("enable_x_max_a0", 1, "{:.3f}"), ("enable_x_max_a1", 1, "{:.3f}")], True)
         add("Enable variant, VDDH current with EN low", "A low / A high (uA)",
@@ -802,15 +905,21 @@ def text_table(header, rows):
 def summary_rows(report, points):
     """One line per candidate and point with the worst of each figure group."""
     header = ["candidate", "point", "tpLH ps", "tpHL ps", "skew ps", "dcd500 %", "dcd100 %", "dLH pp ps",
-              "dHL pp ps", "IVDDH uA", "swing V", "margin V", "seq %", "thin V", "tail %", "tau ps", "misses"]
+              "dHL pp ps", "history ps", "pulse ps", "IVDDH uA", "swing V", "margin V", "seq %", "thin V", "tail %",
+              "tau ps", "misses"]
     rows = []
     for name, entry in report.items():
         for point in points:
             data = entry["points"][point.name]
             figures = data["figures"]
-            tplh = [figures.get(f"{variant}_tplh") for variant in DELAY_VARIANTS]
-            tphl = [figures.get(f"{variant}_tphl") for variant in DELAY_VARIANTS]
-            _, skew = worst_of({variant: figures.get(f"{variant}_skew") for variant in DELAY_VARIANTS})
+            keys = [f"{variant}_{history}" for history in delay.HISTORIES for variant in DELAY_VARIANTS]
+            tplh = [figures.get(f"{key}_tplh") for key in keys]
+            tphl = [figures.get(f"{key}_tphl") for key in keys]
+            _, skew = worst_of({key: figures.get(f"{key}_skew") for key in keys})
+            steps = {edge: max_present([figures.get(f"step_{history}_{edge}_pp") for history in delay.HISTORIES])
+                     for edge in ("tplh", "tphl")}
+            spread = max_present([figures.get(f"history_{edge}_spread") for edge in ("tplh", "tphl")])
+            pulse = max_present([figures.get(f"least_pulse_{kind}") for kind in ("settled", "clock")])
             margins = [figures.get(key) for key in ("pair_margin", "tail_margin", "cascode_margin")]
             shares = [figures.get(f"{run}_x_share") for run, _ in SEQUENCES]
             misses = len([item for item in data["checks"] if not item["pass"]]) + len(data["errors"])
@@ -818,8 +927,8 @@ def summary_rows(report, points):
                 name, point.name,
                 fmt(max_present(tplh), 1e12), fmt(max_present(tphl), 1e12), fmt(skew, 1e12, "{:+.0f}"),
                 fmt(figures.get("dcd_500"), 1, "{:+.2f}"), fmt(figures.get("dcd_100"), 1, "{:+.2f}"),
-                fmt(figures.get("step_tplh_pp"), 1e12, "{:.1f}"), fmt(figures.get("step_tphl_pp"), 1e12, "{:.1f}"),
-                fmt(figures.get("ivddh"), 1e6, "{:.1f}"), fmt(figures.get("swing"), 1, "{:.3f}"),
+                fmt(steps["tplh"], 1e12, "{:.1f}"), fmt(steps["tphl"], 1e12, "{:.1f}"),
+                fmt(spread, 1e12, "{:.1f}"), fmt(pulse, 1e12, "{:.0f}"), fmt(figures.get("ivddh"), 1e6, "{:.1f}"), fmt(figures.get("swing"), 1, "{:.3f}"),
                 fmt(min_present(margins), 1, "{:+.3f}"), fmt(max_present(shares), 100, "{:.1f}"),
                 fmt(figures.get("thin_max"), 1, "{:.3f}"), fmt(figures.get("tail_share"), 100, "{:.1f}"),
                 fmt(figures.get("load_tau"), 1e12, "{:.0f}"), str(misses),
@@ -869,7 +978,44 @@ def git_commit():
     return commit + ("+" if dirty else "")
 
 
-def section(report, points, draws, command, commit):
+def history_tables(report, points):
+    """(title, {candidate: {point: text}}) of the delay after each idle time and in each clock."""
+    columns = [("settled", "settled")] + [(f"{idle * 1e9:g}ns".replace(".", "p"), f"{idle * 1e9:g} ns")
+                                         for idle in edge_history.IDLES]
+    columns = [("least", "least pulse width")] + columns + [(label, f"{label} MHz clock") for label, _, _ in edge_history.CLOCKS]
+    tables = []
+    for name, entry in report.items():
+        rows = []
+        for point in points:
+            figures = entry["points"][point.name]["figures"]
+            if "history_idle" not in figures:
+                rows.append([point.name] + ["no value"] * len(columns))
+                continue
+            found = dict(figures["history_idle"]) | {"settled": figures["history_settled"]} | figures.get("history_clocks", {})
+            rows.append([point.name] + [" / ".join(f"{value * 1e12:.0f}" for value in found[key]) if key in found else "n/a"
+                                        for key, _ in columns])
+        tables.append((name, markdown(["Point"] + [label for _, label in columns], rows)))
+    return tables
+
+
+def recovery_tables(recovery):
+    """Markdown of the nodes furthest from their settled level when an idle time ends, for each candidate."""
+    parts = []
+    for name, places in recovery.items():
+        rows = []
+        for place, entry in places.items():
+            if "error" in entry:
+                rows.append([place, "no value", "", "", "", entry["error"]])
+                continue
+            for item in entry["rows"]:
+                rows.append([place, item["net"], item["state"], f"{item['settled']:.3f}", f"{item['level']:.3f}",
+                             f"{item['departure'] * 1e3:+.1f}"])
+        parts.append(f"#### {name}\n\n" + markdown(
+            ["Point", "Node", "A for the idle time", "Settled (V)", "At the edge (V)", "Departure (mV)"], rows))
+    return "\n\n".join(parts)
+
+
+def section(report, points, draws, command, commit, recovery=None):
     """Body of the generated section of doc/second_design.md."""
     names = list(report)
     enable = any(registry.find(name).enable for name in names)
@@ -891,10 +1037,15 @@ def section(report, points, draws, command, commit):
               f"to VSS, and {registry.NODE_WIRING * 1e15:g} fF from each restoring node and each output-driver gate "
               f"to VSS. The bench adds them inside a copy of each candidate netlist.")
     runs = [
-        ["delay", "one rising and one falling edge of A 10 ns apart from a settled start, the standard driver "
+        ["delay", "each edge of A settled, in its own transient from the operating point, and clocked, as the third "
+                  f"and fourth edges of a clock of {delay.CLOCK_HALF * 1e9:g} ns half periods; the standard driver "
                   "(two inverters sized as sg13g2_inv_1) and ideal ramps of 20 ps and 200 ps (20% to 80%) into "
                   "5 fF and 20 fF, and the standard driver into 20 fF with VDDH lowered and raised by "
                   f"{VDDH_STEP:g} V from sources of their own"],
+        ["history", "the history bench of signoff on the standard driver into 5 fF: the least pulse width from a "
+                    "settled state and inside a clock, each edge after idle times from the least pulse width to "
+                    f"{edge_history.IDLES[-1] * 1e9:g} ns and from a settled state, and the last period of steady "
+                    "clocks of " + " and ".join(f"{label} MHz" for label, _, _ in edge_history.CLOCKS)],
         ["clock", "50% clock at 500 MHz and 100 MHz through the standard driver into 20 fF, "
                   f"{clock.SETTLE_PERIODS} periods to settle and {clock.MEASURED_PERIODS} measured"],
         ["op", "operating points with A low and A high"],
@@ -933,6 +1084,21 @@ def section(report, points, draws, command, commit):
         parts.append(f"### {title}\n\n" + markdown(
             ["Point"] + [f"{name}: {header}" for name in names],
             [[point.name] + [rows[name][point.name] for name in names] for point in points]))
+
+    # delay against history
+    parts.append("### Delay against the time since the last edge\n\n" + (
+        "Each entry reads tpLH / tpHL in ps, the standard driver into 5 fF, after the idle time of its column "
+        "(a negative pulse on A for tpLH and a positive one for tpHL, each from a settled state), from a settled "
+        "state, or in the last period of a steady clock. The least pulse width is the column of the shortest idle "
+        "time, and an idle time shorter than it is not run.\n\n")
+        + "\n\n".join(f"#### {name}\n\n{table}" for name, table in history_tables(report, points)))
+    if recovery:
+        parts.append("### Nodes that recover after an edge\n\n" + (
+            f"Each row names a node of the cell {RECOVERY_LEAD * 1e12:.0f} ps before the edge of the source that "
+            f"ends an idle time of {RECOVERY_IDLE * 1e9:g} ns, against the same node at the operating point with A "
+            f"at the same level, the {RECOVERY_TOP} largest departures at each point. A node still far from its "
+            "settled level when the next edge comes makes that edge's delay depend on the time since the last "
+            "one.\n\n") + recovery_tables(recovery))
 
     # resistors
     resistor_rows = []
@@ -1028,6 +1194,8 @@ def main(argv=None):
                         help="candidates of the mismatch draw")
     parser.add_argument("--samples", type=int, default=drawing.SAMPLES, help="samples of the mismatch draw")
     parser.add_argument("--no-draw", action="store_true", help="skip the mismatch draw")
+    parser.add_argument("--recovery", nargs="*", default=list(DEFAULT_RECOVERY),
+                        help="candidates whose slowest nodes after an edge are listed (none with no names)")
     parser.add_argument("--no-doc", action="store_true", help="leave doc/second_design.md alone")
     arguments = parser.parse_args(argv)
     command = " ".join([COMMAND] + [shlex.quote(argument) for argument in (argv if argv is not None else sys.argv[1:])])
@@ -1040,11 +1208,12 @@ def main(argv=None):
         candidates = select(arguments.candidates, registry.CANDIDATES, "candidates")
         points = select(arguments.points, POINTS, "points")
         draw_candidates = [] if arguments.no_draw else select(arguments.draw, registry.CANDIDATES, "draw")
-        registry.check_schematics(candidates + draw_candidates)
+        recovery_candidates = select(arguments.recovery, registry.CANDIDATES, "recovery") if arguments.recovery else []
+        registry.check_schematics(candidates + draw_candidates + recovery_candidates)
         if arguments.workers < 1 or arguments.samples < 2:
             raise SetupError("--workers must be at least 1 and --samples at least 2")
         texts = {}
-        for candidate in candidates + draw_candidates:
+        for candidate in candidates + draw_candidates + recovery_candidates:
             if candidate.name not in texts:
                 texts[candidate.name] = registry.write_netlist(candidate)
                 registry.check_candidate(candidate, registry.parse(texts[candidate.name], candidate.name))
@@ -1068,11 +1237,15 @@ def main(argv=None):
         print(f"study: bench error: {error}", file=sys.stderr)
         return 1
     every_draw_job = [job for found in draw_jobs.values() for job in found]
-    print(f"study: {len(jobs) + len(every_draw_job)} runs on {arguments.workers} workers", flush=True)
-    results = run_jobs(jobs + every_draw_job, arguments.workers)
+    every_recovery_job = [job for candidate in recovery_candidates
+                          for job in recovery_jobs(candidate, texts[candidate.name], points)]
+    every_job = jobs + every_draw_job + every_recovery_job
+    print(f"study: {len(every_job)} runs on {arguments.workers} workers", flush=True)
+    results = run_jobs(every_job, arguments.workers)
 
     # figures and checks
     report = evaluate(candidates, texts, collect(jobs, results), limits, points)
+    recovery = recovery_report(every_recovery_job, results)
     bench_errors = []
     draws = []
     for candidate in draw_candidates:
@@ -1088,7 +1261,7 @@ def main(argv=None):
     # report
     BUILD.mkdir(parents=True, exist_ok=True)
     document = {"command": command, "commit": commit, "points": [point.__dict__ for point in points],
-                "candidates": report, "draws": draws, "bench_errors": bench_errors,
+                "candidates": report, "draws": draws, "recovery": recovery, "bench_errors": bench_errors,
                 "seconds": round(time.monotonic() - started, 1), "workers": arguments.workers}
     (BUILD / "report.json").write_text(json.dumps(document, indent=1, default=to_json) + "\n")
     header, rows = summary_rows(report, points)
@@ -1100,9 +1273,9 @@ def main(argv=None):
     for row in unmeasured(report):
         print(f"study: not measured {' '.join(row)}")
     if not arguments.no_doc:
-        replace_section(DOC, SECTION_BEGIN, SECTION_END, section(report, points, draws, command, commit))
+        replace_section(DOC, SECTION_BEGIN, SECTION_END, section(report, points, draws, command, commit, recovery))
         print(f"study: wrote the study section of {DOC.relative_to(ROOT)}")
-    print(f"study: {len(jobs) + len(every_draw_job)} runs took {time.monotonic() - started:.0f} s on {arguments.workers} workers")
+    print(f"study: {len(every_job)} runs took {time.monotonic() - started:.0f} s on {arguments.workers} workers")
     for error in bench_errors:
         print(f"study: bench error: {error}", file=sys.stderr)
     return 1 if bench_errors else 0

@@ -26,16 +26,17 @@ Then two commands do all the work:
 | `make` | writes the schematic netlists with xschem, draws every cell with KLayout, writes the LEF views and extracts every cell with `signoff extract` |
 | `make check` | runs the unit tests and the template check, then `signoff run signoff/spshift.toml` on what `make` built, then the hand checks |
 
-Only a `signoff run` whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints on every run. `make check` ends with `make handcheck`, which compares the delay, clock and ripple figures of the signoff run at tt with second simulations (the decks in `benches/handcheck/`). `make views` copies the rebuilt LEF and netlists over the committed ones after a change, `make study` runs the candidates of the second design of the current-mode shifter at ten points (below), and `make datasheet` runs the delay, slew, clock and ripple benches on the schematic netlists and writes the extracted and pre-layout figures of the last `make check` into `doc/datasheet.md`.
+Only a `signoff run` whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints on every run. `make check` ends with `make handcheck`, which compares the delay, history, clock and ripple figures of the signoff run at tt with second simulations (the decks in `benches/handcheck/`). `make views` copies the rebuilt LEF and netlists over the committed ones after a change, `make study` runs the candidates of the second design of the current-mode shifter at ten points (below), and `make datasheet` runs the delay, slew, clock, ripple and history benches on the schematic netlists and writes the extracted and pre-layout figures of the last `make check` into `doc/datasheet.md`.
 
 ## Benches
 
-signoff runs these ngspice benches on the netlists that `signoff extract` writes, at tt, ss, ss_cold_hv, sf and fs. Each deck writes its waveforms, and a post-processing step in `spshift/benches/` measures them and fails the run when X does not toggle or does not reach both levels.
+signoff runs these ngspice benches on the netlists that `signoff extract` writes, at tt, ss, ss_cold_hv, sf and fs. Each deck writes its waveforms, and a post-processing step in `spshift/benches/` measures them and fails the run when an edge of A has no edge of X or X does not reach both levels. The delay of a current-mode shifter depends on the time since its last edge, so the delay and slew benches time every edge twice, settled (in its own transient from the operating point) and clocked (10 ns after the last edge), and `doc/datasheet.md` gives the definitions.
 
 | Bench | Deck | Figures |
 |---|---|---|
-| delay | `benches/delay.sp` | tpLH, tpHL and \|tpLH - tpHL\| at 5 fF and 20 fF, with the standard driver and with ideal ramps of 20 ps and 200 ps |
-| slew | `benches/slew.sp` | tpLH - tpHL against ramps of 20 ps to 2.5 ns, 20 fF |
+| delay | `benches/delay.sp` | tpLH, tpHL and \|tpLH - tpHL\| at 5 fF and 20 fF, with the standard driver and with ideal ramps of 20 ps and 200 ps, settled and clocked |
+| slew | `benches/slew.sp` | tpLH - tpHL against ramps of 20 ps to 2.5 ns, 20 fF, settled and clocked |
+| history | `spshift/benches/history.py`, a command that writes its own short decks | the least pulse width on A, and the spread of each edge's delay after idle times from that width to 100 ns, from a settled state and in steady 500 MHz and 100 MHz clocks |
 | clock | `benches/clock.sp` | duty-cycle distortion at 500 MHz and 100 MHz, 20 fF |
 | ripple | `benches/ripple.sp` | peak-to-peak tpLH and tpHL under a 100 mV, 10 MHz sine on VDDH |
 | tap | `benches/tap.sp` | supply current through sp_tap_dh |
