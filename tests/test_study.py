@@ -932,8 +932,10 @@ def test_recovery_ranks_departures(tmp_path, monkeypatch, order):
     print(f"rank the departures of {order[0]} (30 mV) and {order[1]} (-12 mV) before the edge")
     waves, nets = recovery_waves({(order[0], "A high"): 0.030, (order[1], "A low"): -0.012})
     monkeypatch.setattr(study.edge_history, "simulate", lambda *arguments: waves)
-    figures, errors = study.measure_recovery(job(study.measure_recovery, "recovery"), tmp_path, "")
-    rows = figures["recovery"]
+    recovery = job(study.measure_recovery, "recovery", params=(("idle", 10e-9),))
+    figures, errors = study.measure_recovery(recovery, tmp_path, "")
+    assert figures["recovery"]["idle"] == 10e-9
+    rows = figures["recovery"]["rows"]
     assert len(rows) == study.RECOVERY_TOP
     assert (rows[0]["net"], rows[0]["state"]) == (order[0], "A high")
     assert rows[0]["departure"] == pytest.approx(0.030)
@@ -949,7 +951,7 @@ def test_recovery_run_too_short(tmp_path, monkeypatch):
     short["time"] = np.linspace(20e-9, 21e-9, 5)
     monkeypatch.setattr(study.edge_history, "simulate", lambda *arguments: short)
     with pytest.raises(StudyError, match="no time point before its second edge"):
-        study.measure_recovery(job(study.measure_recovery, "recovery"), tmp_path, "")
+        study.measure_recovery(job(study.measure_recovery, "recovery", params=(("idle", 10e-9),)), tmp_path, "")
 
 
 def test_draw_reports_clocked_edges():
@@ -981,3 +983,13 @@ def test_shift_decks_write_what_is_read():
     assert sorted(shift) == ["down_fall.txt", "down_rise.txt", "up_fall.txt", "up_rise.txt"]
     drawn = [line.split()[1] for line in (BENCHES / "draw.sp").read_text().splitlines() if line.startswith("wrdata")]
     assert drawn == list(study.delay.RUNS.values())
+
+
+def test_recovery_tables_by_idle_time():
+    print("write the recovery tables of two idle times, one with a failed run")
+    rows = [{"net": "load1", "state": "A low", "settled": 3.3, "level": 3.1, "departure": -0.2}]
+    recovery = {"cm_second": {"2 ns": {"tt": {"rows": rows}}, "10 ns": {"tt": {"error": "ngspice exited with 1"}}}}
+    text = study.recovery_tables(recovery)
+    assert "#### cm_second, 2 ns after an edge" in text and "#### cm_second, 10 ns after an edge" in text
+    assert "| tt | load1 | A low | 3.300 | 3.100 | -200.0 |" in text
+    assert "| tt | no value |  |  |  | ngspice exited with 1 |" in text

@@ -66,10 +66,11 @@ SWITCH_EDGES = (("rise", "A rising"), ("fall", "A falling"))
 SWITCH_STOP = 10e-9
 SWITCH_STEP = 2e-12
 
-# Recovery run of the chosen design: nodes read this long before the edge that ends the idle time, the largest departures kept
-RECOVERY_IDLE = 10e-9
+# Recovery runs of the chosen design: nodes read this long before the edge that ends each idle time,
+# the largest departures kept
+RECOVERY_IDLES = (2e-9, 10e-9)
 RECOVERY_LEAD = 50e-12
-RECOVERY_TOP = 6
+RECOVERY_TOP = 10
 DEFAULT_RECOVERY = ("cm_second",)
 
 # Process ratings and bench floors
@@ -462,18 +463,19 @@ def measure_history(job, folder, log):
 
 
 def measure_recovery(job, folder, log):
-    """Nodes furthest from their settled level just before the edge that ends an idle time of RECOVERY_IDLE."""
+    """Nodes furthest from their settled level just before the edge that ends an idle time."""
+    idle = dict(job.params)["idle"]
     netlist = registry.parse(job.netlist, job.candidate.name)
     pins = {pin.lower() for pin in registry.STUDY_PINS}
     nets = sorted(net for net in netlist.nets() if net.lower() not in pins | {"0"})
-    stimuli = edge_history.pulses(RECOVERY_IDLE)
+    stimuli = edge_history.pulses(idle)
     probes = [f"v(x{stimulus.name}.{net.lower()})" for stimulus in stimuli for net in nets]
     try:
         waves = edge_history.simulate(history_target(folder), folder, "recovery", stimuli, probes)
     except edge_history.SimulationError as error:
         raise StudyError(str(error)) from None
     time_axis = wf.vector(waves, "time")
-    before = int(np.searchsorted(time_axis, edge_history.START + RECOVERY_IDLE - RECOVERY_LEAD)) - 1
+    before = int(np.searchsorted(time_axis, edge_history.START + idle - RECOVERY_LEAD)) - 1
     if before <= 0:
         raise StudyError("the recovery run has no time point before its second edge")
 
@@ -486,7 +488,7 @@ def measure_recovery(job, folder, log):
             rows.append({"net": net, "state": state, "level": float(level), "settled": float(reference),
                          "departure": float(level - reference)})
     rows.sort(key=lambda row: abs(row["departure"]), reverse=True)
-    return {"recovery": rows[:RECOVERY_TOP]}, []
+    return {"recovery": {"idle": idle, "rows": rows[:RECOVERY_TOP]}}, []
 
 
 def measure_disabled(job, folder, log):
@@ -593,18 +595,20 @@ def point_jobs(candidate, text, point):
 
 
 def recovery_report(jobs, results):
-    """{candidate: {point: rows or the error}} of the recovery runs."""
+    """{candidate: {idle label: {point: rows or the error}}} of the recovery runs."""
     found = {}
     for job in jobs:
         result = results[job]
         entry = result["figures"].get("recovery")
-        found.setdefault(job.candidate.name, {})[job.place] = (
-            {"rows": entry} if entry is not None else {"error": "; ".join(result["errors"]) or "no rows"})
+        idle = f"{dict(job.params)['idle'] * 1e9:g} ns"
+        found.setdefault(job.candidate.name, {}).setdefault(idle, {})[job.place] = (
+            {"rows": entry["rows"]} if entry is not None else {"error": "; ".join(result["errors"]) or "no rows"})
     return found
 
 
 def recovery_jobs(candidate, text, points):
-    return [Job(candidate, text, point, point.name, "recovery", None, measure_recovery) for point in points]
+    return [Job(candidate, text, point, point.name, f"recovery_{idle * 1e9:g}n", None, measure_recovery,
+                params=(("idle", idle),)) for point in points for idle in RECOVERY_IDLES]
 
 
 def grid_jobs(candidate, text):
@@ -1001,17 +1005,18 @@ def history_tables(report, points):
 def recovery_tables(recovery):
     """Markdown of the nodes furthest from their settled level when an idle time ends, for each candidate."""
     parts = []
-    for name, places in recovery.items():
-        rows = []
-        for place, entry in places.items():
-            if "error" in entry:
-                rows.append([place, "no value", "", "", "", entry["error"]])
-                continue
-            for item in entry["rows"]:
-                rows.append([place, item["net"], item["state"], f"{item['settled']:.3f}", f"{item['level']:.3f}",
-                             f"{item['departure'] * 1e3:+.1f}"])
-        parts.append(f"#### {name}\n\n" + markdown(
-            ["Point", "Node", "A for the idle time", "Settled (V)", "At the edge (V)", "Departure (mV)"], rows))
+    for name, idles in recovery.items():
+        for idle, places in idles.items():
+            rows = []
+            for place, entry in places.items():
+                if "error" in entry:
+                    rows.append([place, "no value", "", "", "", entry["error"]])
+                    continue
+                for item in entry["rows"]:
+                    rows.append([place, item["net"], item["state"], f"{item['settled']:.3f}", f"{item['level']:.3f}",
+                                 f"{item['departure'] * 1e3:+.1f}"])
+            parts.append(f"#### {name}, {idle} after an edge\n\n" + markdown(
+                ["Point", "Node", "A for the idle time", "Settled (V)", "At the edge (V)", "Departure (mV)"], rows))
     return "\n\n".join(parts)
 
 
@@ -1095,7 +1100,8 @@ def section(report, points, draws, command, commit, recovery=None):
     if recovery:
         parts.append("### Nodes that recover after an edge\n\n" + (
             f"Each row names a node of the cell {RECOVERY_LEAD * 1e12:.0f} ps before the edge of the source that "
-            f"ends an idle time of {RECOVERY_IDLE * 1e9:g} ns, against the same node at the operating point with A "
+            f"ends an idle time of " + " or ".join(f"{idle * 1e9:g} ns" for idle in RECOVERY_IDLES) + ", against the "
+            f"same node at the operating point with A "
             f"at the same level, the {RECOVERY_TOP} largest departures at each point. A node still far from its "
             "settled level when the next edge comes makes that edge's delay depend on the time since the last "
             "one.\n\n") + recovery_tables(recovery))
