@@ -6,7 +6,7 @@ import stat
 
 import pytest
 
-from spshift.benches import history
+from spshift.benches import history, ngspice
 from spshift.benches import waveform as wf
 
 VDD = 1.2
@@ -97,7 +97,7 @@ def test_deck_holds_every_instance():
 ])
 def test_failed_lines(line, fails):
     print(f"read the log line {line!r}")
-    assert bool(history.failed_lines(f"Circuit: history\n{line}\n")) == fails
+    assert bool(ngspice.failed_lines(f"Circuit: history\n{line}\n")) == fails
 
 
 # search
@@ -260,7 +260,7 @@ def test_simulate_reads_the_waves(tmp_path, fake_ngspice):
 
 
 @pytest.mark.parametrize("setup, reason", [
-    ({"code": 1}, "ngspice exited with 1"),
+    ({"code": 1}, "run pulse_2000p: ngspice exited with 1"),
     ({"log": "Error: unknown subckt: sp_lsup_cm_x1"}, "ngspice in run pulse_2000p: Error: unknown subckt"),
     ({"stop": 10.9e-9}, "stopped at 10.9000 ns of 11.0000 ns"),
     ({"waves": False}, "no waveform file"),

@@ -3,11 +3,11 @@
 import math
 import os
 import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from spshift.benches import ngspice
 from spshift.benches import waveform as wf
 
 # Standard driver into 5 fF
@@ -131,45 +131,20 @@ def deck(title, target, stimuli, probes=()):
 
 # runs
 
-def kit_spiceinit():
-    kit = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not os.environ.get("PDK_ROOT") or not kit.is_file():
-        raise SimulationError("the kit's .spiceinit is not found under $PDK_ROOT")
-    # One solver thread per run, so parallel runs stay deterministic.
-    return kit.read_text() + "\nset num_threads=1\n"
-
-
-def failed_lines(log):
-    """Lines of an ngspice log that void its run; ngspice still exits with 0 after some of them."""
-    found = []
-    for line in log.splitlines():
-        lower = line.strip().lower()
-        if lower.startswith(("error", "fatal")) or "timestep too small" in lower or "aborted" in lower:
-            found.append(line.strip())
-    return found
-
-
 def simulate(target, folder, run, stimuli, probes=()):
     """Run one deck in its own folder; return its waveforms."""
-    if shutil.which("ngspice") is None:
-        raise SimulationError("ngspice is not installed")
     place = Path(folder) / run
     if place.exists():
         shutil.rmtree(place)
     place.mkdir(parents=True)
     (place / "deck.sp").write_text(deck(f"history run {run}", target, stimuli, probes))
-    if target.spiceinit:
-        (place / ".spiceinit").write_text(kit_spiceinit())
-    completed = subprocess.run(["ngspice", "-b", "deck.sp", "-o", "ngspice.log"], cwd=place,
-                               env=dict(os.environ, PDK="ihp-sg13g2"), capture_output=True, text=True)
-    log_path = place / "ngspice.log"
-    log = log_path.read_text(errors="replace") if log_path.is_file() else ""
-    if completed.returncode != 0:
-        raise SimulationError(f"ngspice exited with {completed.returncode} in run {run}")
-    problems = failed_lines(log)
-    if problems:
-        raise SimulationError(f"ngspice in run {run}: {problems[0]}")
     try:
+        if target.spiceinit:
+            ngspice.prepare_spiceinit(place)
+        log = ngspice.simulate(place)
+        problems = ngspice.failed_lines(log)
+        if problems:
+            raise SimulationError(f"ngspice in run {run}: {problems[0]}")
         waves = wf.read_wrdata(place / "waves.txt")
     except wf.BenchError as error:
         raise SimulationError(f"run {run}: {error}") from None

@@ -46,6 +46,16 @@ def parse_results(text, expected):
     return {key: found[key] for key in expected}
 
 
+def failed_lines(log):
+    """Lines of an ngspice log that void its run; ngspice still exits with 0 after some of them."""
+    found = []
+    for line in log.splitlines():
+        lower = line.strip().lower()
+        if lower.startswith(("error", "fatal")) or "timestep too small" in lower or "aborted" in lower:
+            found.append(line.strip())
+    return found
+
+
 def parse_node_voltages(text):
     """Return the node voltages that `print all` wrote after an op."""
     voltages = {}

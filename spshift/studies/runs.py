@@ -109,10 +109,9 @@ def execute(job):
 
 def check_log(text):
     """ngspice reports failed commands and analyses in its log and still exits 0."""
-    for line in text.splitlines():
-        stripped = line.strip()
-        if stripped.lower().startswith("error") or "timestep too small" in stripped.lower():
-            raise StudyError(f"ngspice: {stripped}")
+    problems = ngspice.failed_lines(text)
+    if problems:
+        raise StudyError(f"ngspice: {problems[0]}")
 
 
 def read_waves(folder, name):

@@ -153,17 +153,21 @@ Each kind of bench figure is checked against a second simulation on every `make 
 
 | Bench figure | Second simulation | Tolerance | Result at tt |
 |---|---|---|---|
-| tpLH and tpHL, 20 ps ramp, 20 fF | the same stimulus in `benches/handcheck/delay.sp`, measured by ngspice `meas` at a 10 ps step | 3 ps | agrees |
-| distortion at 100 MHz, signed | 2 (tpHL - tpLH) / T from the sixth cycle of the same clock in `benches/handcheck/clock.sp`, measured by ngspice `meas` | 0.05 % | agrees |
-| distortion at 100 MHz, signed | 2 (tpHL - tpLH) / T from the delay bench's standard driver at 20 fF | 0.05 % | listed miss |
-| tpLH and tpHL peak to peak under ripple | the same ripple run in `benches/handcheck/ripple.sp`, each edge measured by ngspice `meas` | 0.3 ps | agrees |
-| tpLH and tpHL peak to peak under ripple | the delay change over DC steps of VDDH by -0.1 V and +0.1 V, `benches/handcheck/vddh_step.sp` | 1 ps or 25 %, the larger | tpHL agrees, tpLH is a listed miss |
+| tpLH and tpHL, settled, 20 ps ramp, 20 fF | each edge in its own deck from the operating point (`delay_rise.sp`, `delay_fall.sp`), measured by ngspice `meas` at a 10 ps step | 3 ps | agrees |
+| tpLH and tpHL, clocked, 20 ps ramp, 20 fF | the second rising and falling edges of a clock of 10 ns half periods (`delay_clocked.sp`), measured the same way | 3 ps | agrees |
+| history bench, tpLH and tpHL from a settled state | the delay bench's settled edges, standard driver, 5 fF | 3 ps | agrees |
+| history bench, tpLH and tpHL 10 ns after a settled edge | the delay bench's clocked edges, standard driver, 5 fF | 3 ps | tpHL agrees, tpLH is a listed miss |
+| least pulse width from a settled state | positive and negative pulses of 1.1 and 0.7 times that width from settled states (`pulse.sp`); X must swing at least 90% of VDDH at the longer pulse and less at the shorter one | 90% of VDDH | agrees |
+| distortion at 100 MHz, signed | 2 (tpHL - tpLH) / T from the sixth cycle of the same clock in `clock.sp`, measured by ngspice `meas` | 0.05 % | agrees |
+| distortion at 100 MHz, signed | 2 (tpHL - tpLH) / T from the delay bench's settled edges, standard driver, 20 fF | 0.05 % | listed miss |
+| tpLH and tpHL peak to peak under ripple | the same ripple run in `ripple.sp`, each edge measured by ngspice `meas` | 0.3 ps | agrees |
+| tpLH and tpHL peak to peak under ripple | the delay change over DC steps of VDDH by -0.1 V and +0.1 V, `vddh_step.sp` | 1 ps or 25 %, the larger | tpHL agrees, tpLH is a listed miss |
 
-The two listed misses are properties of the drawn cell, not of the benches. Its delay depends on the time since its last edge, because the restoring stage's mirror node recovers with a time constant of 10 ns to 16 ns. The delay bench times each edge from a settled state, and at tt its tpLH is then 2249 ps, while a cell that toggles every 5 ns rises in about 2053 ps. The 100 MHz distortion therefore has the opposite sign from the one that the settled delays predict. Under ripple, tpLH follows the slope of VDDH as well as its level, so its spread under the 10 MHz sine is about four times the spread over DC steps.
+The three listed misses are properties of the drawn cell, not of the benches. Its tpLH recovers from an edge over more than 100 ns: at tt it is 2199 ps from a settled state, 2062 ps 100 ns after a settled edge and 2039 ps 10 ns after one, and 2029 ps in a clock of 10 ns half periods, where the edge 20 ns back still speeds it up. Edges 5 ns apart in the 100 MHz clock are therefore far from settled ones, and the distortion has the opposite sign from the one that the settled delays predict. Under ripple, tpLH follows the slope of VDDH as well as its level, so its spread under the 10 MHz sine is about four times the spread over DC steps. These figures come from the signoff run of `make check` at commit 6789449 and the hand checks on it.
 
 ### Pre-layout figures
 
-The pre-layout figures of the drawn first design are those of candidate cm_first in the document "Second design of the current-mode restoring stage" (`doc/second_design.md`). `make study` runs that candidate, a copy of `xschem/sp_lsup_cm_x1.sch`, at ten points with wiring capacitance standing in for layout.
+The pre-layout figures of the drawn first design are those of candidate cm_first in the document "Second design of the current-mode restoring stage", section "Study figures". `make study` runs that candidate, a copy of `xschem/sp_lsup_cm_x1.sch`, at ten points with wiring capacitance standing in for layout.
 
 ## Sign-off state
 
