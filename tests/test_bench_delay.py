@@ -46,6 +46,11 @@ def edges_wave(moments, ramp, top, high_first=False, stop=CLOCKED_STOP):
     return points + [(stop, level)]
 
 
+def delayed(moments, high_first, tplh, tphl):
+    """Moments of X's edges: each edge of A delayed by tpLH or tpHL in ps, alternating from the first sense."""
+    return [moment + ((tplh if (index % 2 == 0) != high_first else tphl) * PS) for index, moment in enumerate(moments)]
+
+
 def gates(moments, high_first, dip, stop):
     """AP and AN swapping at each edge of A, with max(AP, AN) sinking to dip x VDD."""
     ap = [(0.0, VDD if high_first else 0.0)]
@@ -71,13 +76,7 @@ def run_waves(moments, high_first, delays, dips=None, ramps=None, stop=CLOCKED_S
     points = {f"v({node})": edges_wave(moments, ramp, VDD, high_first, stop) for node, ramp in ramps.items()}
     corners = []
     for name, _, x_node, instance in delay.VARIANTS:
-        tplh, tphl = delays[name]
-        rising = not high_first
-        shifted = []
-        for moment in moments:
-            shifted.append(moment + (tplh if rising else tphl) * PS)
-            rising = not rising
-        points[f"v({x_node})"] = edges_wave(shifted, X_RAMP, VDDH, high_first, stop)
+        points[f"v({x_node})"] = edges_wave(delayed(moments, high_first, *delays[name]), X_RAMP, VDDH, high_first, stop)
         ap, an, bottoms = gates(moments, high_first, dips.get(name, DIP), stop)
         points[f"v({instance}.ap)"] = ap
         points[f"v({instance}.an)"] = an
@@ -118,12 +117,7 @@ def slew_runs(errors=None):
         for slew_ps in slew.SLEWS_PS:
             ramp = slew_ps * PS / 0.6 * (1 + errors.get(slew_ps, 0.0))
             centres = [moment + ramp / 2 for moment in moments]
-            tplh, tphl = slew_delays(slew_ps, run == "clocked")
-            rising = not high_first
-            shifted = []
-            for centre in centres:
-                shifted.append(centre + (tplh if rising else tphl) * PS)
-                rising = not rising
+            shifted = delayed(centres, high_first, *slew_delays(slew_ps, run == "clocked"))
             points[f"v(a_slew{slew_ps})"] = edges_wave(centres, ramp, VDD, high_first, stop)
             points[f"v(x_slew{slew_ps})"] = edges_wave(shifted, X_RAMP, VDDH, high_first, stop)
         runs[run] = sample(points, stop=stop)
