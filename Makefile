@@ -74,8 +74,11 @@ handcheck:
 	$(PYTHON) -m spshift.benches.handcheck
 
 # Extracted and pre-layout figures of the benches into doc/datasheet.md
+# signoff sim exits with 1 when a row has no value on the schematic, which the section lists with its
+# reason; any other status stops here.
 datasheet:
-	signoff sim $(CONFIG) delay slew clock ripple history --schematic --out build/signoff/schematic
+	signoff sim $(CONFIG) delay slew clock ripple history --schematic --out build/signoff/schematic; \
+	  status=$$?; [ $$status -le 1 ] || exit $$status
 	$(PYTHON) -m spshift.benches.datasheet
 
 check: test template-check signoff
