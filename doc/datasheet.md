@@ -80,40 +80,81 @@ The rows are written in `signoff/spshift.limits.toml`. A row that misses its lim
 
 <!-- extracted figures: begin, written by python3 -m spshift.benches.datasheet -->
 
-These figures come from `signoff run signoff/spshift.toml` (signoff 1.6c) on the extracted netlist of commit b763543, and the pre-layout figures beside them from `signoff sim signoff/spshift.toml delay slew clock ripple --schematic` on the same commit, so both columns come from the same benches. This section is written by `python3 -m spshift.benches.datasheet` (`make datasheet`). Each entry reads extracted / pre-layout. The delay bench times each edge from a settled state, while the older pre-layout bench below times the second edges of a 10 ns period, so their pre-layout mismatches differ for this cell, whose delay depends on the time since its last edge.
+These figures come from `signoff run signoff/spshift.toml` (signoff 1.6c) on the extracted netlist of commit 097a6fb, and the pre-layout figures beside them from `signoff sim signoff/spshift.toml delay slew clock ripple history --schematic` on the same commit, so both columns come from the same benches. This section is written by `python3 -m spshift.benches.datasheet` (`make datasheet`). Each entry reads extracted / pre-layout, and each row is the worst over settled and clocked edges.
 
 | Row | tt | ss | ss_cold_hv | sf | fs |
 |---|---|---|---|---|---|
 | tpLH, worst drive and load (ps) | 2290.7 / 1314.2 | 3900.1 / 2063.0 | 4265.2 / 2083.4 | 2333.4 / 1330.8 | 2256.4 / 1302.9 |
-| tpHL, worst drive and load (ps) | 2195.8 / 1251.9 | 3879.4 / 1957.0 | 4411.4 / 1890.5 | 2232.9 / 1261.3 | 2164.1 / 1245.5 |
-| \|tpLH - tpHL\|, worst (ps) | 103.0 / 69.5 | 26.1 / 112.8 | 149.7 / 202.2 | 102.6 / 70.7 | 106.8 / 73.5 |
-| \|tpLH - tpHL\| at -40 C, worst (ps) | 64.6 / 65.0 | 208.8 / 181.0 | 149.7 / 202.2 | 67.8 / 66.1 | 59.5 / 68.1 |
+| tpHL, worst drive and load (ps) | 2194.3 / 1251.1 | 3878.5 / 1957.1 | 4421.3 / 1894.8 | 2231.1 / 1260.4 | 2162.9 / 1244.9 |
+| \|tpLH - tpHL\|, worst (ps) | 107.1 / 70.7 | 344.6 / 112.6 | 759.5 / 197.9 | 107.8 / 72.7 | 110.1 / 74.3 |
+| \|tpLH - tpHL\| at -40 C, worst (ps) | 100.0 / 64.8 | 817.9 / 176.6 | 759.5 / 197.9 | 91.7 / 67.0 | 106.9 / 67.6 |
+| delay spread over the edge history, worse edge (ps) | no value / no value | no value / no value | no value / no value | no value / no value | no value / no value |
+| least pulse width on A, the longer of settled and clock (ps) | 1334.7 / 651.8 | 2550.6 / 1078.0 | 3401.3 / 1245.5 | 1436.7 / 652.7 | 1334.8 / 650.6 |
 | distortion at 500 MHz (%) | no value / 2.19 | no value / 40.67 | no value / 57.10 | no value / 2.36 | no value / 2.01 |
 | distortion at 100 MHz (%) | 1.89 / 0.46 | 10.41 / 0.37 | 28.59 / 0.67 | 1.96 / 0.51 | 1.80 / 0.44 |
 | tpLH peak to peak under ripple (ps) | 17.1 / 13.2 | 41.2 / 24.6 | 54.6 / 17.2 | 18.4 / 12.8 | 16.6 / 13.7 |
 | tpHL peak to peak under ripple (ps) | 4.1 / 13.1 | 4.0 / 24.0 | 14.1 / 16.3 | 2.9 / 12.6 | 5.2 / 13.4 |
 
-The signed rise/fall mismatch (tpLH - tpHL, ps) of every drive and load of the delay bench:
+The signed rise/fall mismatch (tpLH - tpHL, ps) of every drive and load of the delay bench, settled edges:
 
 | Drive and load | tt | ss | ss_cold_hv | sf | fs |
 |---|---|---|---|---|---|
-| standard driver, 5 fF | +102.9 / +69.1 | +25.3 / +111.1 | -134.9 / +202.2 | +102.6 / +67.5 | +105.4 / +70.9 |
-| standard driver, 20 fF | +103.0 / +69.5 | +26.1 / +112.8 | -135.4 / +202.2 | +101.2 / +66.6 | +106.8 / +73.5 |
-| 20 ps ramp, 5 fF | +96.6 / +65.5 | +15.4 / +105.3 | -149.0 / +193.1 | +97.9 / +65.5 | +98.6 / +67.3 |
-| 20 ps ramp, 20 fF | +96.6 / +66.2 | +16.3 / +106.8 | -149.7 / +193.9 | +96.4 / +64.5 | +100.0 / +69.4 |
-| 200 ps ramp, 5 fF | +95.1 / +61.8 | +19.8 / +104.4 | -145.4 / +192.5 | +102.0 / +70.7 | +90.7 / +54.7 |
-| 200 ps ramp, 20 fF | +94.9 / +62.3 | +20.7 / +106.1 | -146.2 / +193.0 | +100.6 / +69.4 | +92.3 / +57.4 |
+| standard driver, 5 fF | +107.0 / +70.2 | +26.7 / +110.9 | -143.6 / +197.8 | +107.8 / +69.0 | +108.6 / +71.7 |
+| standard driver, 20 fF | +107.1 / +70.7 | +27.5 / +112.6 | -144.7 / +197.9 | +106.4 / +68.2 | +110.1 / +74.3 |
+| 20 ps ramp, 5 fF | +100.3 / +66.4 | +16.3 / +104.7 | -158.7 / +188.5 | +102.7 / +67.1 | +101.6 / +68.0 |
+| 20 ps ramp, 20 fF | +100.4 / +67.2 | +17.3 / +106.3 | -159.4 / +188.9 | +101.4 / +65.9 | +103.0 / +70.1 |
+| 200 ps ramp, 5 fF | +99.3 / +63.0 | +20.7 / +104.3 | -155.2 / +188.4 | +107.2 / +72.7 | +94.1 / +55.5 |
+| 200 ps ramp, 20 fF | +99.2 / +63.6 | +21.6 / +105.9 | -156.1 / +188.7 | +106.0 / +71.3 | +95.5 / +58.2 |
 
-The same at -40 C:
+Clocked edges:
 
 | Drive and load | tt | ss | ss_cold_hv | sf | fs |
 |---|---|---|---|---|---|
-| standard driver, 5 fF | +64.6 / +64.8 | -194.5 / +180.1 | -134.9 / +202.2 | +67.8 / +64.8 | +58.5 / +66.3 |
-| standard driver, 20 fF | +64.4 / +65.0 | -194.6 / +181.0 | -135.4 / +202.2 | +66.3 / +63.6 | +59.5 / +68.1 |
-| 20 ps ramp, 5 fF | +57.8 / +62.0 | -208.8 / +171.4 | -149.0 / +193.1 | +63.5 / +63.3 | +51.1 / +62.8 |
-| 20 ps ramp, 20 fF | +57.6 / +62.2 | -208.8 / +172.4 | -149.7 / +193.9 | +62.0 / +62.1 | +52.4 / +64.5 |
-| 200 ps ramp, 5 fF | +56.4 / +57.6 | -205.4 / +170.7 | -145.4 / +192.5 | +66.4 / +66.1 | +44.9 / +50.5 |
-| 200 ps ramp, 20 fF | +56.0 / +57.7 | -205.3 / +171.4 | -146.2 / +193.0 | +64.6 / +65.1 | +45.8 / +52.4 |
+| standard driver, 5 fF | -65.5 / +25.0 | -334.8 / +31.4 | -745.2 / +44.6 | -63.7 / +28.3 | -64.5 / +22.3 |
+| standard driver, 20 fF | -65.2 / +25.5 | -333.9 / +33.1 | -745.7 / +44.7 | -64.8 / +27.4 | -63.2 / +24.6 |
+| 20 ps ramp, 5 fF | -71.9 / +21.3 | -344.6 / +25.7 | -758.6 / +36.0 | -68.3 / +26.3 | -71.5 / +17.9 |
+| 20 ps ramp, 20 fF | -71.7 / +21.9 | -343.6 / +27.2 | -759.5 / +36.7 | -69.4 / +25.1 | -70.3 / +20.3 |
+| 200 ps ramp, 5 fF | -73.0 / +18.0 | -339.7 / +25.4 | -755.2 / +35.8 | -63.5 / +31.7 | -79.0 / +6.3 |
+| 200 ps ramp, 20 fF | -73.0 / +18.5 | -338.8 / +27.1 | -755.9 / +36.1 | -65.0 / +30.4 | -77.5 / +8.6 |
+
+Settled edges at -40 C:
+
+| Drive and load | tt | ss | ss_cold_hv | sf | fs |
+|---|---|---|---|---|---|
+| standard driver, 5 fF | +67.0 / +64.6 | -203.6 / +175.3 | -143.6 / +197.8 | +70.6 / +65.0 | +60.0 / +65.8 |
+| standard driver, 20 fF | +66.5 / +64.8 | -203.3 / +176.6 | -144.7 / +197.9 | +69.2 / +63.8 | +61.0 / +67.6 |
+| 20 ps ramp, 5 fF | +59.5 / +61.5 | -218.0 / +166.5 | -158.7 / +188.5 | +66.0 / +63.4 | +52.2 / +61.9 |
+| 20 ps ramp, 20 fF | +59.3 / +61.7 | -218.2 / +167.4 | -159.4 / +188.9 | +64.5 / +62.2 | +53.5 / +63.6 |
+| 200 ps ramp, 5 fF | +58.6 / +57.8 | -214.8 / +166.4 | -155.2 / +188.4 | +69.7 / +67.0 | +46.2 / +50.0 |
+| 200 ps ramp, 20 fF | +58.2 / +57.9 | -215.0 / +167.2 | -156.1 / +188.7 | +67.9 / +65.9 | +47.2 / +51.9 |
+
+Clocked edges at -40 C:
+
+| Drive and load | tt | ss | ss_cold_hv | sf | fs |
+|---|---|---|---|---|---|
+| standard driver, 5 fF | -91.3 / +22.7 | -803.8 / +18.1 | -745.2 / +44.6 | -86.0 / +28.3 | -93.1 / +17.9 |
+| standard driver, 20 fF | -91.7 / +22.8 | -804.2 / +18.8 | -745.7 / +44.7 | -87.5 / +27.2 | -92.2 / +19.9 |
+| 20 ps ramp, 5 fF | -98.4 / +20.0 | -817.7 / +9.6 | -758.6 / +36.0 | -90.2 / +27.0 | -101.0 / +14.8 |
+| 20 ps ramp, 20 fF | -98.6 / +20.1 | -817.9 / +10.7 | -759.5 / +36.7 | -91.7 / +26.0 | -99.8 / +16.5 |
+| 200 ps ramp, 5 fF | -99.6 / +16.0 | -814.1 / +9.2 | -755.2 / +35.8 | -87.2 / +30.2 | -106.9 / +3.2 |
+| 200 ps ramp, 20 fF | -100.0 / +16.1 | -814.4 / +10.0 | -755.9 / +36.1 | -88.9 / +29.1 | -106.0 / +5.0 |
+
+The delay of each edge against its history after extraction (the history bench, standard driver, 5 fF), tpLH / tpHL in ps:
+
+| History | tt | ss | ss_cold_hv | sf | fs |
+|---|---|---|---|---|---|
+| least pulse width on A, settled / clock | 1335 / 1335 | 2551 / 2551 | 3401 / 3401 | 1437 / 1337 | 1335 / 1335 |
+| tpLH / tpHL after the least pulse width (ps) | 1281 / 1576 | 1973 / 2852 | 2062 / 2984 | 1467 / 1721 | 1392 / 1653 |
+| after 1 ns (ps) | n/a / n/a | n/a / n/a | n/a / n/a | n/a / n/a | n/a / n/a |
+| after 2 ns (ps) | 1850 / 2055 | n/a / n/a | n/a / n/a | 1869 / 2080 | 1834 / 2031 |
+| after 5 ns (ps) | 2018 / 2100 | 3265 / 3771 | 2897 / 4302 | 2060 / 2141 | 1984 / 2066 |
+| after 10 ns (ps) | 2039 / 2096 | 3452 / 3774 | 3579 / 4322 | 2083 / 2136 | 2004 / 2062 |
+| after 20 ns (ps) | 2043 / 2092 | 3518 / 3771 | 3663 / 4322 | 2085 / 2132 | 2009 / 2058 |
+| after 50 ns (ps) | 2051 / 2090 | 3566 / 3769 | 3714 / 4322 | 2093 / 2129 | 2019 / 2057 |
+| after 100 ns (ps) | 2062 / 2090 | 3599 / 3769 | 3744 / 4322 | 2104 / 2129 | 2029 / 2057 |
+| settled (ps) | 2199 / 2092 | 3799 / 3772 | 4187 / 4331 | 2238 / 2131 | 2168 / 2059 |
+| in a 500 MHz clock (ps) | n/a / n/a | n/a / n/a | n/a / n/a | n/a / n/a | n/a / n/a |
+| in a 100 MHz clock (ps) | 2002 / 2097 | 3251 / 3773 | 2896 / 4325 | 2040 / 2137 | 1971 / 2062 |
 
 The measured 20% to 80% slew of A at tt, for the standard driver and the ideal ramps:
 
@@ -126,24 +167,29 @@ The measured 20% to 80% slew of A at tt, for the standard driver and the ideal r
 | 200 ps ramp, 5 fF | 200.0 | 200.0 |
 | 200 ps ramp, 20 fF | 200.0 | 200.0 |
 
-The signed mismatch against the slew of an ideal ramp on A, 20 fF, after extraction (the slew bench):
+The signed mismatch against the slew of an ideal ramp on A, 20 fF, after extraction (the slew bench), settled / clocked:
 
 | Input slew (ps) | tt | ss | ss_cold_hv | sf | fs |
 |---|---|---|---|---|---|
-| 20 | +96.1 | +15.6 | -151.2 | +95.8 | +99.9 |
-| 100 | +99.0 | +21.6 | -145.2 | +101.0 | +100.6 |
-| 200 | +95.0 | +20.8 | -146.5 | +100.6 | +92.4 |
-| 500 | +77.2 | +0.4 | -161.7 | +102.8 | +55.8 |
-| 1000 | +62.0 | -26.8 | -209.5 | +126.0 | +5.7 |
-| 2500 | +50.5 | -60.4 | -330.0 | +248.6 | -126.3 |
+| 20 | +100.0 / -72.9 | +16.6 / -345.1 | -160.6 / -761.9 | +100.8 / -70.8 | +102.8 / -71.1 |
+| 100 | +102.9 / -69.1 | +22.3 / -338.1 | -155.2 / -754.7 | +105.9 / -64.8 | +103.5 / -69.5 |
+| 200 | +99.2 / -72.9 | +21.7 / -338.7 | -156.2 / -756.1 | +106.1 / -65.1 | +95.6 / -77.5 |
+| 500 | +82.3 / -90.5 | +2.5 / -359.0 | -169.6 / -772.3 | +109.0 / -62.6 | +59.6 / -114.0 |
+| 1000 | +67.5 / -105.7 | -23.6 / -386.5 | -214.9 / -821.7 | +132.8 / -39.3 | +10.0 / -164.0 |
+| 2500 | +56.1 / -116.9 | -56.2 / -420.5 | -332.0 / -946.5 | +255.3 / +83.8 | -122.0 / -295.9 |
 
 Runs that gave no figures after extraction:
 
-- clock at tt period 2n: clock: X does not fall after the settling periods
-- clock at ss period 2n: clock: X does not fall after the settling periods
-- clock at ss_cold_hv period 2n: clock: X completes 0 of 8 measured periods
-- clock at sf period 2n: clock: X does not fall after the settling periods
-- clock at fs period 2n: clock: X does not fall after the settling periods
+- clock at tt period 2n: clock at tt: X does not fall after the settling periods
+- clock at ss period 2n: clock at ss: X does not fall after the settling periods
+- clock at ss_cold_hv period 2n: clock at ss_cold_hv: X completes 0 of 8 measured periods
+- clock at sf period 2n: clock at sf: X does not fall after the settling periods
+- clock at fs period 2n: clock at fs: X does not fall after the settling periods
+- history at tt: history: no history: in the 500 MHz clock: A rising at 1.060 ns has no edge of X before A is rising again
+- history at ss: history: no history: in the 500 MHz clock: A rising at 1.091 ns has no edge of X before A is rising again
+- history at ss_cold_hv: history: no history: in the 500 MHz clock: A rising at 1.087 ns has no edge of X before A is rising again
+- history at sf: history: no history: in the 500 MHz clock: A rising at 1.058 ns has no edge of X before A is rising again
+- history at fs: history: no history: in the 500 MHz clock: A rising at 1.062 ns has no edge of X before A is rising again
 
 <!-- extracted figures: end -->
 
