@@ -281,15 +281,15 @@ The study of the second design ran variants of cm_fixed aimed at the delay and a
      - The VC pull-down of cm_second_en (hv NMOS 1/0.6 um on the inverted EN) turns the cascodes off, and those nodes settle below 0.1 mV.
      - Review deck, repeated on cm_second_en. In the study's report of the same run, the largest settled thin-oxide voltage with EN low at the ten points falls from 1.586 V (cm_fixed_en, the pair drain at ff_cold) to 1.320 V (VDD); the generated tables do not print it.
    * - V8
-     - Each edge from a settled state gives tpLH - tpHL of -22.6 to -25.0 ps at ss -40 C 3.3 V, -17.3 to -19.9 ps at ss -40 C 3.0 V and -11.8 to -13.2 ps at fs, with 20 ps and 200 ps ramps. The study measures the falling edge 10 ns after the rising one, so the difference is the edge history of the restoring stage.
+     - Each edge from a settled state gives tpLH - tpHL of -22.6 to -25.0 ps at ss -40 C 3.3 V, -17.3 to -19.9 ps at ss -40 C 3.0 V and -11.8 to -13.2 ps at fs, with 20 ps and 200 ps ramps. The study measured the falling edge 10 ns after the rising one, so the difference was the edge history of the restoring stage.
      - serious
-     - None yet. The delay depends on the time since the last edge, and the settling time is not measured yet.
-     - Review deck, repeated on cm_second (-25.1 ps at ss -40 C 3.3 V, 20 ps ramp, 5 fF), against -13.2 ps in the study's run with the falling edge 10 ns after the rising one. Open (pending).
+     - No change of the design. Every bench now times each edge settled and clocked (R23), so the mismatch no longer carries a history term.
+     - The study's delay runs at commit 85200d0: cm_second gives -27.2 ps settled and -24.4 ps clocked at ss_cold_hv with the 200 ps ramp into 20 fF, and -13.4 ps and -11.9 ps with the standard driver, against the 10 ps row. Open (pending, ``plan:second:mismatch``).
    * - V9
      - At ss, 125 C, 1.08 V and 3.0 V the first 500 MHz pulse after a settled low never reaches X (X peaks at 0.94 V), so X has 30 edges for 32 of A.
      - serious
-     - None yet. The study's clock runs settle five periods before they measure, so they do not see it.
-     - Review deck, repeated on cm_second (X peaks at 0.04 V during the first pulse). Open (pending).
+     - No change of the design. The history bench starts its clocks from a settled state and fails a run in which an edge of A has no edge of X, naming that edge (R24).
+     - The study's history runs at commit 85200d0: at ss_hot the 500 MHz clock fails for every candidate but cm_flat, for cm_second because its first pulse is lost ("A rising at 1.083 ns has no edge of X before A is rising again"), and the least pulse width of cm_second is 1156 ps there, against the 1000 ps row. Open (pending, ``plan:second:pulse``).
    * - V10
      - The 500 MHz duty-cycle distortion is +1.27% at ss -40 C 3.3 V against 1%.
      - serious
@@ -310,6 +310,36 @@ The study of the second design ran variants of cm_fixed aimed at the delay and a
      - minor
      - None in the design (R20). The planted fault must narrow the diode of cm_second well below its 2.4 um.
      - The load fault comes with the headroom check (pending).
+
+Edge history
+------------
+
+The fifth round of the plan's review (R23 to R25) found that the benches compared edges with different histories and that a lost pulse was paired with the next one. The signoff benches and the study now time every edge settled (in its own transient from the operating point) and clocked (10 ns after the last edge), and the history bench of signoff (``spshift/benches/history.py``) gives the least pulse width and the delay of each edge over its history. The extracted figures come from the signoff run of ``make check`` at commit a2d0d60 on the drawn first design, and the pre-layout figures from the study at commit 85200d0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R23
+     - cm_feasible at ss 125 C takes 1568 ps for either edge from a settled state and about 1548 ps 10 ns after the previous one, but the benches timed the rise from the settled start and the fall 10 ns later and reported +18 ps of mismatch, where equal histories give -1.5 ps and -2.0 ps.
+     - serious
+     - The delay and slew benches of signoff, and the study's delay, draw, gate-shift and load runs, time each edge settled and clocked, and the rows judge both.
+     - The delay and slew benches at every corner, and the hand checks at tt against separate decks (settled edges within 0.9 ps, clocked edges within 1.0 ps). On the drawn first design the two histories give +107.1 ps settled and -73.0 ps clocked at tt. The study at commit 85200d0 gives cm_feasible +4 ps at ss_hot.
+   * - R24
+     - At ss 125 C a pulse of 1 ns on A is lost, and so is the first pulse of a 500 MHz clock after a settled state, while an edge pairing that took the next X edge of the same sense reported 3335 ps, one period late.
+     - serious
+     - The least pulse width on A, from a settled state and inside a clock, is a row at every corner (at most 1000 ps), and the history's idle times start at it. An edge of A whose X edge does not come before A next switches the same way fails the run, with its time and corner.
+     - The history bench at every corner, its tests (``tests/test_bench_history.py``, and the pairing tests of ``tests/test_bench_waveform.py`` with a lost first pulse, a lost later pulse and an edge one period late), and the hand check of the least pulse width against pulses of 1.1 and 0.7 times it. On the drawn first design the least pulse width is 1335 ps at tt and 3401 ps at ss_cold_hv, and the first 500 MHz pulse is lost at every corner. Open (pending, ``spshift:spec:cm_x1_pulse``).
+   * - R25
+     - Liberty from settled edges is 200 ps to 380 ps late inside a 500 MHz clock, which is the unsafe side for hold and min-delay checks of 3.3 V edges.
+     - serious
+     - The history row includes the last period of steady 500 MHz and 100 MHz clocks. Until it is met, the block's constraints carry an early derate on the spshift cells equal to the measured spread.
+     - The history row at every corner: the drawn first design has no value because it loses the 500 MHz clock, and it takes 2199 ps settled against 2002 ps in the 100 MHz clock at tt. cm_second in the study takes 1128 ps settled against 928 ps in the 500 MHz clock at tt. Open (pending, ``spshift:spec:cm_x1_history`` and ``plan:second:history``). The early derate comes with the Liberty files and the block, which are not built yet (pending).
 
 Cases from the second review
 ----------------------------
