@@ -43,7 +43,7 @@ signoff runs these ngspice benches on the netlists that `signoff extract` writes
 
 ## Study of the second design
 
-`make study` runs every candidate schematic under `xschem/study/` through the same ngspice benches at ten points (the eight headroom points of the plan, sf and fs), adds mismatch draws of cm_fixed and of the chosen design, and writes the side-by-side tables into `doc/second_design.md`. The run that the study document names took 3462 s on eight workers. It is not part of `make check`, whose unit tests cover the study's measurements. `make study CANDIDATES="cm_first cm_feasible"` runs the listed candidates only, and `STUDY_DRAW="cm_fixed cm_ratio"` lists the candidates of the draws.
+`make study` runs every candidate schematic under `xschem/study/` through the same ngspice benches at ten points (the eight headroom points of the plan, sf and fs), with every edge timed settled and clocked and the history bench at each point, adds mismatch draws of cm_fixed and of the chosen design and the nodes of the chosen design that recover after an edge, and writes the side-by-side tables into `doc/second_design.md`. The run that the study document names took 7676 s on six workers. It is not part of `make check`, whose unit tests cover the study's measurements. `make study CANDIDATES="cm_first cm_feasible"` runs the listed candidates only, and `STUDY_DRAW="cm_fixed cm_ratio"` lists the candidates of the draws.
 
 | Candidate | Design |
 |---|---|

@@ -209,7 +209,7 @@ Each kind of bench figure is checked against a second simulation on every `make 
 | tpLH and tpHL peak to peak under ripple | the same ripple run in `ripple.sp`, each edge measured by ngspice `meas` | 0.3 ps | agrees |
 | tpLH and tpHL peak to peak under ripple | the delay change over DC steps of VDDH by -0.1 V and +0.1 V, `vddh_step.sp` | 1 ps or 25 %, the larger | tpHL agrees, tpLH is a listed miss |
 
-The three listed misses are properties of the drawn cell, not of the benches. Its tpLH recovers from an edge over more than 100 ns: at tt it is 2199 ps from a settled state, 2062 ps 100 ns after a settled edge and 2039 ps 10 ns after one, and 2029 ps in a clock of 10 ns half periods, where the edge 20 ns back still speeds it up. Edges 5 ns apart in the 100 MHz clock are therefore far from settled ones, and the distortion has the opposite sign from the one that the settled delays predict. Under ripple, tpLH follows the slope of VDDH as well as its level, so its spread under the 10 MHz sine is about four times the spread over DC steps. These figures come from the signoff run of `make check` at commit 6789449 and the hand checks on it.
+The three listed misses are properties of the drawn cell, not of the benches. Its tpLH recovers from an edge over more than 100 ns: at tt it is 2199 ps from a settled state, 2062 ps 100 ns after a settled edge and 2039 ps 10 ns after one, and 2029 ps in a clock of 10 ns half periods, where the edge 20 ns back still speeds it up. Edges 5 ns apart in the 100 MHz clock are therefore far from settled ones, and the distortion has the opposite sign from the one that the settled delays predict. Under ripple, tpLH follows the slope of VDDH as well as its level, so its spread under the 10 MHz sine is about four times the spread over DC steps. These figures come from the signoff run of `make check` at commit a2d0d60 and the hand checks on it.
 
 ### Pre-layout figures
 
