@@ -54,7 +54,7 @@ Findings of the first review
      - A plain thick-oxide inverter on the load node never rises, and a PMOS-input latch needs 20 um PMOS that load the node to 42 fF.
      - serious
      - The restoring stage has PMOS inputs with an NMOS mirror load, and the load node is held to 20 fF.
-     - The study's delay run of cm_first, which fails any edge after which X does not come within 10% of VSS or VDDH. In its run on commit f30dec1 every edge of every drive and load reaches both levels at all ten points. The clock bench at 500 MHz and the static-current row are not written yet (pending).
+     - The study's delay run of cm_first, which fails any edge after which X does not come within 10% of VSS or VDDH. In its run on commit f30dec1 every edge of every drive and load reaches both levels at all ten points. After extraction the clock bench of signoff runs at 500 MHz at every corner, where the drawn first design stops following (pending, ``spshift:spec:cm_x1_dcd_500``). The static-current row is not written yet (pending).
    * - R9
      - The first-cut swing was 0.95 V to 0.98 V at ss and 125 C, and the restoring PMOS threshold is highest at ss and -40 C, which the plan never ran.
      - serious
@@ -361,7 +361,7 @@ Cases from the second review
    * - S2
      - Every run moves both supplies together, but the worst cases of a shifter are opposite extremes (ff with VDDH 3.0 V, ss at -40 C with VDDH 3.3 V).
      - serious
-     - signoff has a third corner, ss at -40 C with 1.08 V and 3.3 V, for the logic and delay rows, and the pre-layout bench runs ff with 1.32 V and 3.0 V.
+     - signoff has a third corner, ss at -40 C with 1.08 V and 3.3 V, for the logic and delay rows, and the study runs ff with 1.32 V and 3.0 V among its ten points.
      - The ``ss_cold_hv`` corner of ``signoff/spshift.limits.toml``, where the logic check passes after extraction, and the study's run of cm_first, whose ten points include ss_cold_hv and ff with 1.32 V and 3.0 V. In its run on commit f30dec1 the cascode margin falls from +0.392 V at ff_hot (125 C, 3.3 V) to +0.095 V at ff_low_hot (125 C, 3.0 V). The headroom points are not written yet (pending).
    * - S3
      - With VDDH on and VDD off the bleeds stop, VC can rise toward VDDH, and the thin-oxide pair drains drift above 1.65 V.
