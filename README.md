@@ -1,6 +1,6 @@
 # spshift
 
-spshift is a library of level shifters and isolation cells for the IHP SG13G2 process. The cells sit in the same rows as `sg13g2_stdcell`, so a 1.2 V digital block can drive 3.3 V nets and read 3.3 V inputs. The central cell, `sp_lsup_cm_x1`, is a current-mode up-shifter whose rise and fall delays are matched by construction and whose delay moves little with the 3.3 V supply.
+spshift is a library of level shifters and isolation cells for the IHP SG13G2 process. The cells sit in the same rows as `sg13g2_stdcell`, so a 1.2 V digital block can drive 3.3 V nets and read 3.3 V inputs. The central cell, `sp_lsup_cm_x1`, is a current-mode up-shifter designed for matched rise and fall delays and a delay that moves little with the 3.3 V supply. The drawn cell misses both targets, as the pending list shows.
 
 ## Cells
 

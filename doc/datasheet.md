@@ -12,7 +12,7 @@
 | cascodes and VC | M3, M4 (20/0.6 um), a replica tail with a thick-oxide shift, fed from VDDH by a PMOS mirror of the VDD bias, and a long pull-down (MREPDOWN) gated by VDDH | VC falls to about 0.1 V to 0.3 V when VDD is off |
 | loads | RL1, RL2 (4 legs of 6.3 um rppd each) | swing about 1.4 V at tt and 1.1 V at ss and -40 C |
 | restoring stage | MRP1, MRP2 (4/0.5 um) on the load nodes, MRP1 fed through the limiter MLIMIT, a thick-oxide NMOS mirror (MRN1, MRN2) | the limiter bounds the static current from VDDH |
-| hold | MHOLD (0.3/6 um), gate on VSS, source on VDDH | holds the restoring node high, so X = 0, whenever there is no tail current |
+| hold | MHOLD (0.3/6 um), gate on VSS, source on VDDH | holds the restoring node high, so X = 0, once VDDH has settled with no tail current. It does not hold X low while VDDH ramps with VDD off. |
 | output | three thick-oxide inverters, the last one 2/0.6 um and 4/0.5 um | |
 
 Every thick-oxide device is drawn with L of at least 0.6 um (NMOS) or 0.5 um (PMOS), where the SG13G2 Process Specification rates it for 3.3 V.
@@ -52,12 +52,12 @@ Every row must hold at every corner on the extracted netlist, with the same inpu
 | cm_x1_pulse | least pulse width on A that X follows | at most 1000 ps | standard driver, 5 fF, from a settled state and inside a clock |
 | cm_x1_dcd_500 | duty-cycle distortion | at most 1.0 % | 50% clock at 500 MHz through the standard driver, 20 fF |
 | cm_x1_dcd_100 | duty-cycle distortion | at most 0.2 % | 50% clock at 100 MHz through the standard driver, 20 fF |
-| cm_x1_ripple_tplh | tpLH peak to peak | at most 3 ps | 100 mV, 10 MHz sine on VDDH |
+| cm_x1_ripple_tplh | tpLH peak to peak | at most 3 ps | 100 mV amplitude, 10 MHz sine on VDDH, standard driver, 20 fF, edges of A 6.25 ns apart |
 | cm_x1_ripple_tphl | tpHL peak to peak | at most 3 ps | as above |
 | cm_x1_swing | load-node swing | at least 1.05 V | lesser of load1 and load2 |
 | cm_x1_swing_cold | load-node swing | at least 1.05 V | as above, at -40 C |
 | cm_x1_static_vddh_ff | static current from VDDH | at most 200 uA | ff, either input level, restoring stage included |
-| cm_x1_sequencing | highest X | at most 10 % of VDDH | VDD off, VDD ramps of 1 us and 100 us, VDDH ramp with VDD off, VDD lost while X = 1 |
+| cm_x1_sequencing | highest X | at most 10 % of VDDH | VDD off, VDD ramps of 1 us and 100 us, VDDH ramps of 1 us and 100 us with VDD off, VDD lost while X = 1 |
 | cm_x1_thin_vdd_off | largest thin-oxide terminal voltage | at most 1.65 V | VDDH on, VDD off, settled |
 | cm_x1_area | area | at most 350 um2 | |
 
